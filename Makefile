@@ -17,7 +17,7 @@ CELLS      := mcml_buf
 GDS        := $(CELLS:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: venv cells views drc lvs pex test clean
+.PHONY: venv cells views check-template drc lvs pex test clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -48,6 +48,13 @@ views: cells
 	cp $(LEF) lef/
 
 # ----------------------------------------------------------------------------
+# Own checks
+# ----------------------------------------------------------------------------
+
+check-template: cells
+	$(PYTHON) -m yomdel.template_check --lef-dir build/lef $(CELLS)
+
+# ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
 
@@ -56,6 +63,7 @@ drc lvs pex: cells
 
 test: cells
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m yomdel.template_check $(CELLS)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -113,18 +113,19 @@ class Canvas:
         return variant
 
     def flatten(self):
-        """flatten the kit devices into this cell and drop their pins and labels
+        """flatten the kit devices into this cell without their pins and labels
 
-        Pins are drawn after this, so every pin shape and label left here came
-        from a kit device and would name a net of its own.
+        A kit device carries pin shapes and labels of its own terminals, which
+        would name nets of their own in the cell, so they go before flattening.
         """
-        self.cell.flatten(-1, True)
         text_layer = self.layout.find_layer(63, 0)
-        for index in self.layout.layer_indexes():
-            info = self.layout.get_info(index)
-            shapes = self.cell.shapes(index)
-            if info.datatype == 2 or index == text_layer:
-                shapes.clear()
-                continue
-            for shape in [shape for shape in shapes.each() if shape.is_text()]:
-                shapes.erase(shape)
+        for index in self.cell.called_cells():
+            child = self.layout.cell(index)
+            for layer_index in self.layout.layer_indexes():
+                shapes = child.shapes(layer_index)
+                if self.layout.get_info(layer_index).datatype == 2 or layer_index == text_layer:
+                    shapes.clear()
+                    continue
+                for shape in [shape for shape in shapes.each() if shape.is_text()]:
+                    shapes.erase(shape)
+        self.cell.flatten(-1, True)

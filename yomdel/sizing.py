@@ -32,9 +32,9 @@ PAIR_FINGERS_30U = 4
 # ----------------------------------------------------------------------------
 
 # The swing a cell is built for is the least swing of its bias slice.  The
-# 0.50 V design value leaves 0.42 V at the worst corner.
-DESIGN_SWING    = 0.50
-DEFAULT_SWING   = 0.42
+# 0.52 V design value leaves 0.44 V at the worst corner before mismatch.
+DESIGN_SWING    = 0.52
+DEFAULT_SWING   = 0.44
 SWING_RANGE     = (0.40, 0.46)
 SWING_BUDGET    = DEFAULT_SWING / DESIGN_SWING
 

@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# library.py   YOMDEL PCell library for KLayout and plain Python
+# ----------------------------------------------------------------------------
+
+import re
+
+from yomdel import primitives
+from yomdel import sizing
+from yomdel.geometry import Canvas
+from yomdel.kit import db
+
+LIBRARY_NAME = "YOMDEL"
+
+
+def length(text):
+    """'4u', '0.13u', '130n' or '4e-6' to um"""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([mun]?)\s*", str(text))
+    if not match:
+        raise ValueError(f"cannot read length {text!r}")
+    value = float(match.group(1))
+    unit = match.group(2)
+    if unit == "":
+        return value * 1e6 if value < 1e-3 else value
+    return value * {"m": 1e3, "u": 1.0, "n": 1e-3}[unit]
+
+
+def count(text):
+    match = re.fullmatch(r"\s*([0-9]+)\s*", str(text))
+    if not match or int(match.group(1)) < 1:
+        raise ValueError(f"cannot read count {text!r}")
+    return int(match.group(1))
+
+
+def render(target, draw):
+    """draw into a scratch layout, flatten the kit devices, copy the shapes over
+
+    The scratch layout keeps the kit's PCell variants out of the layout that
+    holds the PCell, so nothing but the flat shapes reaches it.
+    """
+    scratch = db.Layout()
+    cell = scratch.create_cell("scratch")
+    canvas = Canvas(scratch, cell)
+    draw(canvas)
+    canvas.flatten()
+    target.copy_shapes(cell)
+
+
+# ----------------------------------------------------------------------------
+# Primitives
+# ----------------------------------------------------------------------------
+
+class McmlTail(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("units", self.TypeString, "10 uA units", default="3")
+
+    def display_text_impl(self):
+        return f"MCML_TAIL(units={self.units})"
+
+    def produce_impl(self):
+        units = count(self.units)
+        render(self.cell, lambda canvas: primitives.tail(canvas, 0.0, units))
+
+
+class McmlPair(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("w", self.TypeString, "Width of each device", default="3.6u")
+        self.param("l", self.TypeString, "Length", default="0.13u")
+        self.param("ng", self.TypeString, "Fingers of each device (even)", default="4")
+
+    def display_text_impl(self):
+        return f"MCML_PAIR(w={self.w}, l={self.l}, ng={self.ng})"
+
+    def produce_impl(self):
+        fingers = count(self.ng)
+        finger_w = length(self.w) / fingers
+        gate_l = length(self.l)
+        render(self.cell, lambda canvas: primitives.pair(canvas, 0.0, finger_w, gate_l, fingers))
+
+
+class McmlKeeper(McmlPair):
+    def display_text_impl(self):
+        return f"MCML_KEEPER(w={self.w}, l={self.l}, ng={self.ng})"
+
+    def produce_impl(self):
+        fingers = count(self.ng)
+        finger_w = length(self.w) / fingers
+        gate_l = length(self.l)
+        render(self.cell, lambda canvas: primitives.keeper(canvas, 0.0, finger_w, gate_l, fingers))
+
+
+class McmlLoad(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("units", self.TypeString, "10 uA units per side", default="3")
+
+    def display_text_impl(self):
+        return f"MCML_LOAD(units={self.units})"
+
+    def produce_impl(self):
+        units = count(self.units)
+        render(self.cell, lambda canvas: primitives.load(canvas, 0.0, units))
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+class McmlCell(db.PCellDeclarationHelper):
+    """a whole library cell, drawn by its module under yomdel.cells"""
+
+    def __init__(self, module):
+        super().__init__()
+        self.module = module
+        self.param("itail", self.TypeString, "Tail current", default="30u")
+        self.param("swing", self.TypeString, "Least swing of the bias slice (V)", default=f"{sizing.DEFAULT_SWING:g}")
+
+    def display_text_impl(self):
+        return f"{self.module.NAME}(itail={self.itail}, swing={self.swing})"
+
+    def produce_impl(self):
+        current = sizing.parse_current(self.itail)
+        swing = float(self.swing)
+        render(self.cell, lambda canvas: self.module.build(canvas, current, swing))
+
+
+class Yomdel(db.Library):
+    def __init__(self):
+        from yomdel.cells import mcml_buf
+
+        self.description = "yomdel MCML cells for SG13G2"
+        self.layout().register_pcell("MCML_TAIL", McmlTail())
+        self.layout().register_pcell("MCML_PAIR", McmlPair())
+        self.layout().register_pcell("MCML_LOAD", McmlLoad())
+        self.layout().register_pcell("MCML_KEEPER", McmlKeeper())
+        self.layout().register_pcell(mcml_buf.NAME, McmlCell(mcml_buf))
+        self.register(LIBRARY_NAME)
+
+
+def register():
+    library = db.Library.library_by_name(LIBRARY_NAME)
+    return library if library is not None else Yomdel()
