@@ -17,7 +17,7 @@ CELLS      := mcml_buf
 GDS        := $(CELLS:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: venv cells views check-template drc lvs pex test clean
+.PHONY: venv cells views check-template study-load drc lvs pex test clean
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -53,6 +53,14 @@ views: cells
 
 check-template: cells
 	$(PYTHON) -m yomdel.template_check --lef-dir build/lef $(CELLS)
+
+# ----------------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------------
+
+# Draws, extracts and simulates every candidate load; takes several minutes
+study-load: | $(VENV)/.done
+	$(PYTHON) -m yomdel.study.load
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -5,16 +5,20 @@
 .SUBCKT mcml_buf A A_N Y Y_N VBN VBP VDD VSS
 *.PININFO A:I A_N:I Y:O Y_N:O VBN:I VBP:I VDD:B VSS:B
 
-* tail, three 10 uA units
-MT tail VBN VSS VSS sg13_lv_nmos m=1 w=5.4u l=1u ng=6
+* tail, three 10 uA units of four 0.9/2 fingers
+MT tail VBN VSS VSS sg13_lv_nmos m=1 w=10.8u l=2u ng=12
 
 * switching pair
 MA Y_N A tail VSS sg13_lv_nmos m=1 w=3.6u l=0.13u ng=4
 MB Y A_N tail VSS sg13_lv_nmos m=1 w=3.6u l=0.13u ng=4
 
-* symmetric loads, three units per side
-MLY Y VBP VDD VDD sg13_lv_pmos m=1 w=2.73u l=0.5u ng=3
-MDY Y Y VDD VDD sg13_lv_pmos m=1 w=2.73u l=0.5u ng=3
-MLN Y_N VBP VDD VDD sg13_lv_pmos m=1 w=2.73u l=0.5u ng=3
-MDN Y_N Y_N VDD VDD sg13_lv_pmos m=1 w=2.73u l=0.5u ng=3
+* loads, three units per side: pmos at VBP beside a 96 kOhm rhigh
+MLY Y VBP VDD VDD sg13_lv_pmos m=1 w=1.5u l=1u ng=3
+MLN Y_N VBP VDD VDD sg13_lv_pmos m=1 w=1.5u l=1u ng=3
+XRY1 Y VDD VSS rhigh w=0.5u l=6.88u b=3 ps=0.18u
+XRY2 Y VDD VSS rhigh w=0.5u l=6.88u b=3 ps=0.18u
+XRY3 Y VDD VSS rhigh w=0.5u l=6.88u b=3 ps=0.18u
+XRN1 Y_N VDD VSS rhigh w=0.5u l=6.88u b=3 ps=0.18u
+XRN2 Y_N VDD VSS rhigh w=0.5u l=6.88u b=3 ps=0.18u
+XRN3 Y_N VDD VSS rhigh w=0.5u l=6.88u b=3 ps=0.18u
 .ENDS

@@ -6,9 +6,9 @@ Before design began, the plan (yomdel architecture) was reviewed by reviewers wh
 requirements and the plan, worked concrete cases with ngspice on plain kit devices at the
 plan's starting sizes, and reported only faults they could show. The plan was then changed,
 and the tables below take every finding from the review of the plan (yomdel design review),
-with its fix and the test or run that covers it. Only mcml_buf is drawn so far and no cell has
-been simulated, so most covering tests have not run yet and stand in the pending list of the
-sign-off configuration.
+with its fix and the test or run that covers it. Changes that the design work made to the plan
+were reviewed the same way (section 5). Only mcml_buf is drawn so far, so most covering tests
+have not run yet and stand in the pending list of the sign-off configuration.
 
 
 1 Serious findings
@@ -214,9 +214,200 @@ Table 2 lists the findings that the review classed as minor.
      - The sizing unit test for 10, 30 and 90 uA, as part of ``make test``.
 
 
-3 Findings not taken
+3 Cases from the second review of the plan
+==========================================
+
+Table 3 lists four cases that were filed against the plan after the first review. Each held for
+the plan as it then stood, and each led to the fix given here.
+
+.. list-table:: Table 3. Cases from the second review
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - A C-element built as a latch enabled by A XNOR B, with A as its data: from
+       A = B = Y = 1, A falls. The data pair moves at once and the enable closes one gate
+       delay later, so Y starts to follow A alone, and at a light load the keeper stores 0.
+       Y clocks the DETFF, so unread data can be overwritten.
+     - serious
+     - mcml_celem is a 2:1 mux whose select is its own output,
+       Y = Y ? (A OR B) : (A AND B), from three stacks of two levels. The selected input never
+       moves while one input alone changes (section 2.4).
+     - Not run yet: ``celem_order``, which also requires Y to move by less than 10% of the
+       swing after one input edge alone at 2 fF and at 60 fF, and signoff logic on the hold
+       states. mcml_celem is not drawn. Listed in the pending list.
+   * - S2
+     - A reset in two levels cannot work: RST OR (A XNOR B) needs RST, A and B pairs in
+       series, which is three levels, and an RST device in parallel with a pair device only
+       shares the current with whichever gate is also high.
+     - serious
+     - RST is a CMOS pin that switches a 60 uA sink onto Y, so that the keeper selects the
+       AND and holds 0 after RST falls (section 2.4).
+     - Not run yet: signoff logic with RST at rail levels, ``celem_order`` during and after
+       reset, and the fifo bench from reset and from .ic starts. mcml_celem is not drawn.
+       Listed in the pending list.
+   * - S3
+     - The swing budget took the load as a resistor. At ss, 1.08 V, -40 C the diode half of a
+       symmetric load is off near the low level, so a 1% loss of tail current costs several
+       per cent of swing, and a few millivolts of VSS drop take the swing under 0.40 V.
+     - serious
+     - The load study measures the swing gain of each candidate load at the least swing of
+       each corner. The VSS drop limit and the strap pitch follow from the largest measured
+       gain, and every fixture puts the bias ground 0.7 mV below the cell's VSS
+       (sections 2.2, 2.6 and 9.3).
+     - The load study (``make study-load``) measured the swing gain at ss, 1.08 V, -40 C:
+       4.3 for the symmetric loads and 1.76 for the chosen resistor load, so the 0.7 mV drop
+       costs 1.2% of swing and the plan's 50.4 um VSS strap pitch keeps the budget. The cold
+       swing rows with the fixture's drop (``buf_cold_swing`` first) run once mcml_bias is
+       the fixture.
+   * - S4
+     - CMOS pins judged at MCML levels: an mcml2cmos output that only falls to 0.60 V passes
+       as low against VDD - 0.40 V, and cmos2mcml is driven with 0.68 V as its low.
+     - serious
+     - CMOS pins get rail levels in their signoff entries, and two locked rows bound the
+       settled mcml2cmos output at -40 C (sections 2.1, 7.1 and 7.2).
+     - Not run yet: signoff logic of cmos2mcml and mcml2cmos with their own pin levels, and
+       the rows ``mcml2cmos_low`` and ``mcml2cmos_high``. Neither cell is drawn. Listed in the
+       pending list.
+
+
+4 Review of the changed plan
+============================
+
+Table 4 lists the findings of the review of the plan after the cases of Table 3 were taken in.
+
+.. list-table:: Table 4. Review of the changed plan
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - Mismatch at ss, 1.08 V, -40 C over 40 seeds: a 30 uA buffer of the first drawn sizes
+       swings 0.46 V mean with 53 mV sigma, so mean minus 3 sigma is 0.30 V and 5 of 40
+       samples fall below 0.40 V. Tail mismatch is the larger part.
+     - serious
+     - A 3-sigma mismatch term of 5% in the swing budget with a 0.52 V design swing, a
+       replica as large as the largest tail, a load ranked on its spread, and more tail area
+       and overdrive. Nine locked rows judge the swing at mean minus 3 sigma of 30 samples
+       at -40 C (sections 2.2, 2.5 and 2.6).
+     - The load study's spread column (30 samples at ss, 1.08 V, -40 C, fixed seeds) for
+       every candidate load and unit tail. ``buf_mismatch_swing`` is pending until mcml_bias
+       and the headroom study exist. The other eight mismatch rows belong to cells that are
+       not drawn and are listed in the pending list.
+   * - T2
+     - VSS drop: flipped rows share a rail that then carries 6 uA per um, so at the 75.6 um
+       strap pitch the drop is 1.33 mV at 25 C and about 1.0 mV at -40 C, against 0.7 mV.
+     - serious
+     - VSS straps at most 50.4 um apart in the routed block and the FIFO macro
+       (section 9.3).
+     - Not run yet: the pdn settings of the routed block and the macro, and the drop read
+       from the FIFO's klayout-pex netlist. Neither is built. Listed in the pending list.
+   * - T3
+     - The swing gain and the tail's loss per millivolt were taken from a central difference
+       and a hand value. One-sided at the least swing, a 1% current loss costs 4.5% of swing
+       at ss -40 C, and the tail falls 0.98% per mV of VSS rise.
+     - minor
+     - swing_gain is defined one-sided at the least swing of the corner, and the measured
+       loss per millivolt is used (section 2.2).
+     - The load study measures swing_gain one-sided (1% less tail current at the least
+       swing of the corner), and its test checks the figure against a hand value.
+   * - T4
+     - The reset state of mcml_celem fails the 95% tail rule: with RST high, Y sits at 0.23
+       to 0.34 V and the sink and the mux tail carry 81 to 94% of their current.
+     - minor
+     - The reset state is left out of tail_pct and margin with that reason, and celem_order
+       checks that Y stays below Y_N while RST is high and recovers within 10 ns after RST
+       falls (sections 2.4 and 7.2).
+     - Not run yet: ``celem_order`` at 60 fF, ss -40 C. mcml_celem is not drawn. Listed in
+       the pending list.
+
+
+5 Review of the changes made in design
+=======================================
+
+The load study and the schematic of mcml_bias changed the plan in six places: the unit load
+became an rhigh resistor in parallel with a PMOS at VBP, the unit tail finger became 2 um long,
+the cells grew by the resistor row, mcml_bias gained a cascoded diode stack, a symmetric OTA and
+capacitors with a zero, the slice was to be limited by tail units, and the swing budget was
+recomputed with these parts. The changes went to one fresh reviewer with the requirements and
+the plan, who rebuilt the bias from the stated sizes on plain kit devices and ran it. Table 5
+lists the findings.
+
+.. list-table:: Table 5. Review of the changes made in design
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - The bias misses the 500 ns settling limit at ss, 1.08 V, 125 C (res bcs) for any slice
+       size. From a zero state with IREF ramped with VDD, VBP takes 523 ns with no load and
+       948 ns with 160 tail units. The servo's unity gain frequency is 1.0 to 1.6 MHz there,
+       because the replica's PMOS carries only a tenth of its current at that corner, and VBN
+       is charged by IREF alone (0.55 V x 6.4 pF / 10 uA is 350 ns).
+     - serious
+     - The servo is set for its bandwidth at ss 125 C with the largest load counted, and VBN
+       and VBP are charged at start-up by a branch that turns off near their final values.
+       A slice limit alone cannot help.
+     - The bias bench at ss 125 C, res bcs, with the largest load and with none, from a zero
+       state with IREF ramped with VDD, VBN and VBP reported apart (``bias_settle``).
+   * - B2
+     - mcml_dly1h (one tail unit and one unit load per side) at ss, 1.08 V, -40 C: mean minus
+       3 sigma is 0.39 to 0.40 V over four sets of 30 seeds, two of which fail the locked
+       0.40 V row. Its spread is about 1.7 times that of the 30 uA buffer, and the budget
+       covered only the buffer.
+     - serious
+     - The mismatch term is budgeted for each tail size, with the one-unit cell as the worst
+       case. mcml_dly1h draws its one unit of tail and load as an array of unit devices in
+       series and parallel, as the bias diode does, so that it keeps the unit's W/L and
+       resistance with more area.
+     - Not run yet: ``dly1h_mismatch_swing`` with 30 seeds, and once with 120 seeds to show
+       that the fixed set is not a lucky one. mcml_dly1h is not drawn. Listed in the pending
+       list.
+   * - B3
+     - The unit resistor stated as 87 kOhm is 104 kOhm in the kit's model straight and
+       111 kOhm bent three times, because the model narrows the resistor by a further 0.04 um
+       (0.42 um effective for w = 0.5 um). The resistor then carries about half of the current,
+       not 60%, and the quoted swing gains (1.75 and 1.99) belong to different resistors.
+     - minor
+     - Resistors are sized with the model's effective width, and the load study records the
+       resistance that the extracted resistor has in the model.
+     - The sizing test compares the model's resistance of the drawn geometry with the sizing
+       value, and the load study's delay test compares the resistor candidate with
+       0.69 R C.
+   * - B4
+     - The budget's VSS term used 0.84 %/mV, while the unit tail loses 1.00 %/mV at ss -40 C.
+       The listed terms multiply to 0.458 V, not 0.465 V, and a two-level stack in a settled
+       state sits 4 mV below the buffer.
+     - minor
+     - The VSS term is taken with the measured %/mV at ss -40 C, and the least nominal swing
+       with the two-level stacks.
+     - The swing budget in the mcml_bias datasheet, and swing_min_v of the two-level cells at
+       ss -40 C when they are drawn.
+   * - B5
+     - A settling bench whose first operating point has IREF already on starts VBN at its
+       final value and reads too fast (720 ns against 948 ns for VBP at 160 units,
+       ss 125 C).
+     - minor
+     - The bench starts from a zero state with IREF ramped together with VDD.
+     - The bias bench (``bias_settle``).
+
+
+6 Findings not taken
 ====================
 
-Every finding was taken into the plan and none was dropped. No requirement was eased, so the
-0.40 V least swing, the 50 mV stack margin, the corners and the 60 minutes of CI stand as they
-were.
+Every finding and case was taken into the plan and none was dropped. No requirement was eased,
+so the 0.40 V least swing, the 50 mV stack margin, the corners and the 60 minutes of CI stand as
+they were.

@@ -53,6 +53,101 @@ def test_pair_fingers_even_and_growing():
 
 def test_finger_widths_on_grid():
     # The kit's PCells draw broken devices for fingers under 0.3 um or off 10 nm.
-    for width in (sizing.TAIL_FINGER_W, sizing.LOAD_FINGER_W, sizing.PAIR_FINGER_W):
+    widths = [sizing.PAIR_FINGER_W] + [spec.finger_w for spec in [*sizing.TAILS.values(), *sizing.LOADS.values()]]
+    for width in widths:
         assert width >= 0.3
         assert round(width * 100, 6) == round(width * 100)
+
+
+@pytest.mark.parametrize("width", [0.29, 0.305, 0.915])
+def test_broken_finger_refused(width):
+    with pytest.raises(sizing.SizingError):
+        sizing.Tail("bad", width, 1.0, 2)
+    with pytest.raises(sizing.SizingError):
+        sizing.Load("bad", sizing.PMOS, width, 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Unit specs
+# ----------------------------------------------------------------------------
+
+def test_library_units_are_the_load_study_choice():
+    assert sizing.DEFAULT_TAIL == sizing.Tail("t3", 0.90, 2.0, 4)
+    assert sizing.DEFAULT_LOAD == sizing.load_spec("res096p050x100")
+    assert sizing.DEFAULT_LOAD.kind == sizing.RESISTOR
+    assert (sizing.TAIL_L, sizing.TAIL_FINGER_W, sizing.TAIL_FINGERS) == (2.0, 0.90, 4)
+    assert (sizing.LOAD_L, sizing.LOAD_FINGER_W) == (1.00, 0.50)
+
+
+@pytest.mark.parametrize("name, finger_w, l, fingers", [
+    ("t1", 0.90, 1.0, 2),
+    ("t2", 0.90, 2.0, 2),
+    ("t3", 0.90, 2.0, 4),
+])
+def test_tails(name, finger_w, l, fingers):
+    assert sizing.tail_spec(name) == sizing.Tail(name, finger_w, l, fingers)
+    sizes = sizing.Sizes(30e-6, tail=sizing.tail_spec(name))
+    assert sizes.tail_fingers == 3 * fingers
+    assert sizes.tail_w == pytest.approx(3 * fingers * finger_w)
+
+
+@pytest.mark.parametrize("name, kind, finger_w, l", [
+    ("sym091x050",     sizing.SYMMETRIC, 0.91, 0.50),
+    ("sym050x100",     sizing.SYMMETRIC, 0.50, 1.00),
+    ("pmos030x030",    sizing.PMOS,      0.30, 0.30),
+    ("pmos050x100",    sizing.PMOS,      0.50, 1.00),
+    ("res104p030x050", sizing.RESISTOR,  0.30, 0.50),
+    ("res087p050x100", sizing.RESISTOR,  0.50, 1.00),
+    ("res096p050x100", sizing.RESISTOR,  0.50, 1.00),
+])
+def test_loads(name, kind, finger_w, l):
+    load = sizing.load_spec(name)
+    assert (load.kind, load.finger_w, load.l) == (kind, finger_w, l)
+    assert (load.resistor is not None) == (kind == sizing.RESISTOR)
+
+
+@pytest.mark.parametrize("name, ohms", [("res104p030x050", 104e3), ("res096p050x100", 96e3), ("res087p050x100", 87e3)])
+def test_resistor_by_hand(name, ohms):
+    # subckt rhigh: leff = (b + 1) l + (2 / 1.85 weff + ps) b, weff = w - 0.04 um;
+    # r3_cmc xw narrows weff by 0.04 um more; each head adds 80e-6 / w ohms.
+    resistor = sizing.load_spec(name).resistor
+    leff = (resistor.b + 1) * resistor.l + (2 / 1.85 * (resistor.w - 0.04) + resistor.ps) * resistor.b
+    by_hand = 1360 * leff / (resistor.w - 0.08) + 2 * 80e-6 / (resistor.w * 1e-6)
+    assert (resistor.w, resistor.ps) == (0.50, 0.18)
+    assert resistor.ohms == pytest.approx(by_hand, rel=1e-9)
+    assert resistor.ohms == pytest.approx(ohms, rel=0.02)
+    assert round(resistor.l * 100, 6) == round(resistor.l * 100)
+
+
+@pytest.mark.parametrize("name", ["res104p030x050", "res096p050x100", "res087p050x100"])
+def test_resistor_against_the_kit_model(name, tmp_path):
+    # The model's own resistance of the drawn geometry, at its nominal 27 C
+    # where tc1 and tc2 drop out, from 1 uA through it.
+    from yomdel import spice
+
+    resistor = sizing.load_spec(name).resistor
+    deck = "\n".join([
+        "* rhigh of the unit load",
+        spice.header(spice.Corner("typ", "tt", 1.2, 27)).rstrip(),
+        f"XR1 a 0 0 rhigh w={resistor.w:g}u l={resistor.l:g}u b={resistor.b} ps={resistor.ps:g}u",
+        "Ia 0 a 1u",
+        ".control", "op", "let ohms = v(a) / 1e-6", "print ohms", ".endc", ".end", ""])
+    values = spice.run(deck, str(tmp_path / name), ("ohms",))
+    assert values["ohms"] == pytest.approx(resistor.ohms, rel=0.02)
+
+
+def test_broken_resistor_refused():
+    # The kit's rhigh PCell breaks for an even b with ps of 0.4 um or more.
+    with pytest.raises(sizing.SizingError):
+        sizing.Resistor(w=0.5, l=2.0, b=2, ps=0.4)
+    with pytest.raises(sizing.SizingError):
+        sizing.Resistor(w=0.4, l=2.0, b=3)
+    assert sizing.Resistor(w=0.5, l=2.0, b=3, ps=0.4).b == 3
+
+
+@pytest.mark.parametrize("name", ["t4", "", "sym"])
+def test_unknown_specs_refused(name):
+    with pytest.raises(sizing.SizingError):
+        sizing.tail_spec(name)
+    with pytest.raises(sizing.SizingError):
+        sizing.load_spec(name)

@@ -25,12 +25,15 @@ def module_of(name):
     return importlib.import_module(f"yomdel.cells.{full}")
 
 
-def generate(name, current=30e-6, least_swing=sizing.DEFAULT_SWING):
-    """a fresh layout holding the named cell alone"""
+def generate(name, current=30e-6, least_swing=sizing.DEFAULT_SWING, cell_name=None, **specs):
+    """a fresh layout holding the named cell alone
+
+    specs pass a cell's own unit specs (tail=, load=) through to its build.
+    """
     module = module_of(name)
     layout = db.Layout()
-    cell = layout.create_cell(module.NAME)
-    module.build(Canvas(layout, cell), current, least_swing)
+    cell = layout.create_cell(cell_name or module.NAME)
+    module.build(Canvas(layout, cell), current, least_swing, **specs)
     cell.set_property(SWING_PROPERTY, f"{least_swing:.3f}")
     return layout, cell
 

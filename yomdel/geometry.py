@@ -22,6 +22,7 @@ VIA_ENDCAP       = 0.05
 VIAN_ENC         = 0.005
 METAL_WIDTH      = 0.20
 GATE_VIA_PAD     = 0.44
+POLY_PAD         = 0.30
 METAL_MIN_LENGTH = 0.80
 
 
@@ -68,7 +69,7 @@ class Canvas:
     # Contacts and vias
     # ------------------------------------------------------------------------
 
-    def poly_contact(self, x, y, pad_x=0.30):
+    def poly_contact(self, x, y, pad_x=POLY_PAD):
         """poly pad with one contact and its Metal1, centred on (x, y)"""
         self.centred("GatPoly.drawing", x, y, pad_x, CONT_SIZE + 2 * CONT_POLY_ENC)
         self.centred("Cont.drawing", x, y, CONT_SIZE, CONT_SIZE)
@@ -103,14 +104,24 @@ class Canvas:
 
     def device(self, kind, x, y, **parameters):
         """a kit PCell placed with its origin at (x, y)"""
+        variant = self.variant(kind, **parameters)
+        self.place(variant, x, y)
+        return variant
+
+    def variant(self, kind, **parameters):
+        """a kit PCell variant, built but not placed"""
         device_library()
         values = {key: fmt(value) if isinstance(value, float) else str(value)
                   for key, value in parameters.items()}
         variant = self.layout.create_cell(kind, "SG13_dev", values)
         if variant is None:
             raise RuntimeError(f"kit PCell {kind} did not build with {values}")
-        self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(to_dbu(x), to_dbu(y))))
         return variant
+
+    def place(self, variant, x, y, quarter_turns=0):
+        """a variant turned counter-clockwise, then moved by (x, y)"""
+        turn = db.Trans(quarter_turns % 4, False, to_dbu(x), to_dbu(y))
+        self.cell.insert(db.CellInstArray(variant.cell_index(), turn))
 
     def flatten(self):
         """flatten the kit devices into this cell without their pins and labels

@@ -6,7 +6,8 @@ import re
 
 from yomdel import primitives
 from yomdel import sizing
-from yomdel.geometry import Canvas
+from yomdel import template as T
+from yomdel.geometry import POLY_PAD, Canvas, snap
 from yomdel.kit import db
 
 LIBRARY_NAME = "YOMDEL"
@@ -53,13 +54,15 @@ class McmlTail(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("units", self.TypeString, "10 uA units", default="3")
+        self.param("tail", self.TypeString, "Unit tail", default=sizing.DEFAULT_TAIL.name)
 
     def display_text_impl(self):
-        return f"MCML_TAIL(units={self.units})"
+        return f"MCML_TAIL(units={self.units}, tail={self.tail})"
 
     def produce_impl(self):
         units = count(self.units)
-        render(self.cell, lambda canvas: primitives.tail(canvas, 0.0, units))
+        spec = sizing.tail_spec(self.tail.strip())
+        render(self.cell, lambda canvas: primitives.tail(canvas, 0.0, units, spec))
 
 
 class McmlPair(db.PCellDeclarationHelper):
@@ -94,13 +97,27 @@ class McmlLoad(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("units", self.TypeString, "10 uA units per side", default="3")
+        self.param("load", self.TypeString, "Unit load", default=sizing.DEFAULT_LOAD.name)
 
     def display_text_impl(self):
-        return f"MCML_LOAD(units={self.units})"
+        return f"MCML_LOAD(units={self.units}, load={self.load})"
 
     def produce_impl(self):
         units = count(self.units)
-        render(self.cell, lambda canvas: primitives.load(canvas, 0.0, units))
+        spec = sizing.load_spec(self.load.strip())
+        render(self.cell, lambda canvas: draw_load(canvas, units, spec))
+
+
+def draw_load(canvas, units, spec):
+    """the PMOS strip, and a resistor load's Y resistors to its left and Y_N resistors to its right"""
+    strip = primitives.load(canvas, 0.0, units, spec)
+    if spec.kind == sizing.RESISTOR:
+        width = primitives.resistor_group_width(canvas, spec.resistor, units)
+        y_x = snap(-primitives.RESISTOR_FROM_PMOS - width)
+        y_n_x = snap(max(strip.right + primitives.RESISTOR_FROM_PMOS,
+                         strip.pads["VBP"][-1] + POLY_PAD / 2 + primitives.RESISTOR_FROM_DEVICE))
+        primitives.resistors(canvas, y_x, units, spec.resistor, T.DRAIN_TRACK)
+        primitives.resistors(canvas, y_n_x, units, spec.resistor, T.DRAIN_TRACK)
 
 
 # ----------------------------------------------------------------------------
@@ -115,14 +132,18 @@ class McmlCell(db.PCellDeclarationHelper):
         self.module = module
         self.param("itail", self.TypeString, "Tail current", default="30u")
         self.param("swing", self.TypeString, "Least swing of the bias slice (V)", default=f"{sizing.DEFAULT_SWING:g}")
+        self.param("tail", self.TypeString, "Unit tail", default=sizing.DEFAULT_TAIL.name)
+        self.param("load", self.TypeString, "Unit load", default=sizing.DEFAULT_LOAD.name)
 
     def display_text_impl(self):
-        return f"{self.module.NAME}(itail={self.itail}, swing={self.swing})"
+        return f"{self.module.NAME}(itail={self.itail}, swing={self.swing}, tail={self.tail}, load={self.load})"
 
     def produce_impl(self):
         current = sizing.parse_current(self.itail)
         swing = float(self.swing)
-        render(self.cell, lambda canvas: self.module.build(canvas, current, swing))
+        tail = sizing.tail_spec(self.tail.strip())
+        load = sizing.load_spec(self.load.strip())
+        render(self.cell, lambda canvas: self.module.build(canvas, current, swing, tail, load))
 
 
 class Yomdel(db.Library):

@@ -4,13 +4,15 @@
 
 from yomdel import sizing
 from yomdel import template as T
-from yomdel.geometry import METAL1_WIDTH, snap
+from yomdel.geometry import DBU, GATE_VIA_PAD, METAL1_WIDTH, POLY_PAD, VIA_ENDCAP, VIA_SIZE, snap
+from yomdel.kit import db
 
 # Poly bars join the gate fingers of one device beside the active area.
 BAR_HEIGHT      = 0.30
 NMOS_BAR        = (T.NMOS_GATE_ROW - BAR_HEIGHT / 2, T.NMOS_GATE_ROW + BAR_HEIGHT / 2)
 PMOS_BAR        = (T.PMOS_GATE_ROW - BAR_HEIGHT / 2, T.PMOS_GATE_ROW + BAR_HEIGHT / 2)
 PAD_WIDTH       = 0.26
+GATE_VIA_CLEARANCE = 0.14
 
 # Diffusion of the kit's MOS PCells: an end region is 0.34 um wide and an inner
 # one 0.38 um, with the contact column 0.15 um in from an outer edge.
@@ -20,6 +22,10 @@ END_COLUMN      = 0.15
 
 # An end column of one strip lands on the end column of the next at this step.
 SHARED_OVERLAP  = 2 * END_COLUMN
+
+# The rhigh PCell draws its stripes upright; a quarter turn lays them along
+# the row, so that its bends, not its length, fill the cell height.
+RESISTOR_TURNS  = 1
 
 
 class Strip:
@@ -57,13 +63,18 @@ def place(canvas, kind, x, finger_w, l, ng):
 
 
 def gate_bar(canvas, strip, first, last, net, pads=None):
-    """poly bar over fingers first..last, with a contact at each pad x"""
+    """poly bar over fingers first..last, with a contact at each pad x
+
+    A pad beyond the fingers lengthens the bar to reach it.
+    """
+    if pads is None:
+        pads = [strip.centre((first + last) // 2)]
     x0, x1 = strip.span(first, last)
+    x0 = min(x0, min(pads) - POLY_PAD / 2)
+    x1 = max(x1, max(pads) + POLY_PAD / 2)
     bottom, top = NMOS_BAR if strip.kind == "nmos" else PMOS_BAR
     canvas.rect("GatPoly.drawing", x0, bottom, x1, top)
     row = T.NMOS_GATE_ROW if strip.kind == "nmos" else T.PMOS_GATE_ROW
-    if pads is None:
-        pads = [strip.centre((first + last) // 2)]
     for x in pads:
         canvas.poly_contact(x, row)
     strip.pads.setdefault(net, []).extend(pads)
@@ -81,10 +92,10 @@ def column_to(canvas, strip, column, y):
 # MCML_TAIL
 # ----------------------------------------------------------------------------
 
-def tail(canvas, x, units, pad_every_finger=True):
+def tail(canvas, x, units, spec=sizing.DEFAULT_TAIL, pad_every_finger=True):
     """unit fingers with gate VBN, drains on even columns and sources on odd"""
-    ng = units * sizing.TAIL_FINGERS
-    strip = place(canvas, "nmos", x, sizing.TAIL_FINGER_W, sizing.TAIL_L, ng)
+    ng = units * spec.fingers
+    strip = place(canvas, "nmos", x, spec.finger_w, spec.l, ng)
     pads = [strip.centre(i) for i in range(ng)] if pad_every_finger else None
     pads = gate_bar(canvas, strip, 0, ng - 1, "VBN", pads)
     canvas.rect("Metal1.drawing", pads[0] - PAD_WIDTH / 2, T.NMOS_GATE_ROW - METAL1_WIDTH / 2,
@@ -126,36 +137,156 @@ def keeper(canvas, x, finger_w, l, ng, left_pads=None, right_pads=None):
 # MCML_LOAD
 # ----------------------------------------------------------------------------
 
-def load(canvas, x, units, vbp_pads=None):
-    """symmetric loads of both sides in one PMOS strip
+def load_probe(x, units, spec=sizing.DEFAULT_LOAD):
+    """the PMOS strip of a load as load() will place it, drawn nowhere
 
-    Finger groups from the left: diode of the left output, VBP devices of the
-    left and the right output, diode of the right output.  Even columns are
-    VDD, odd columns are drains.
+    left_drains and right_drains list the drain columns of the left output
+    (Y in mcml_buf) and of the right one.
     """
-    ng = 4 * units
-    strip = place(canvas, "pmos", x, sizing.LOAD_FINGER_W, sizing.LOAD_L, ng)
+    if spec.kind == sizing.SYMMETRIC:
+        ng = 4 * units
+        strip = Strip("pmos", x, T.PMOS_BAND[0], spec.finger_w, spec.l, ng)
+        strip.supply = 0
+        strip.left_drains = list(range(1, 2 * units, 2))
+        strip.right_drains = list(range(2 * units + 1, ng, 2))
+        strip.vbp_fingers = list(range(units, 3 * units))
+        strip.middle = strip.centre(2 * units)
+        return strip
 
-    # VBP bar across the two middle groups
-    middle = strip.centre(2 * units)
-    gate_bar(canvas, strip, units, 3 * units - 1, "VBP", vbp_pads or [middle])
+    # The middle column is VDD for any unit count, so the sides share no drain.
+    ng = 2 * units
+    strip = Strip("pmos", x, T.PMOS_BAND[0], spec.finger_w, spec.l, ng)
+    strip.supply = units % 2
+    strip.left_drains = [column for column in range(units) if column % 2 != strip.supply]
+    strip.right_drains = [column for column in range(units + 1, ng + 1) if column % 2 != strip.supply]
+    strip.vbp_fingers = list(range(ng))
+    strip.middle = strip.centre(units)
+    return strip
+
+
+def vbp_pads(strip):
+    """places for the VBP contact, nearest the strip's middle first
+
+    A gate via's Metal1 pad needs 0.44 um from a contact column on the gate
+    row, so short fingers take the contact beyond the strip's ends instead,
+    where the VBP bar runs over every finger.
+    """
+    reach = GATE_VIA_PAD / 2 + METAL1_WIDTH / 2 + GATE_VIA_CLEARANCE
+    places = [strip.centre(finger) for finger in strip.vbp_fingers]
+    places = [x for x in places if min(abs(x - column) for column in strip.columns) >= reach - 1e-9]
+    if len(strip.vbp_fingers) == strip.ng:
+        places += [snap(strip.columns[0] - reach), snap(strip.columns[-1] + reach)]
+    return sorted(places, key=lambda x: abs(x - strip.middle))
+
+
+def load(canvas, x, units, spec=sizing.DEFAULT_LOAD, vbp_pads=None):
+    """the PMOS devices of both output sides in one strip, as load_probe() plans them"""
+    plan = load_probe(x, units, spec)
+    strip = place(canvas, "pmos", x, spec.finger_w, spec.l, plan.ng)
+    for name in ("supply", "left_drains", "right_drains", "vbp_fingers", "middle"):
+        setattr(strip, name, getattr(plan, name))
+    first, last = strip.vbp_fingers[0], strip.vbp_fingers[-1]
+    gate_bar(canvas, strip, first, last, "VBP", vbp_pads or [strip.middle])
 
     # Diode bars, each strapped to its own nearest drain column
-    left_finger = units // 2
-    right_finger = 3 * units + units // 2
-    for net, finger, column in (("OUT_L", left_finger, left_finger + (1 if left_finger % 2 == 0 else 0)),
-                                ("OUT_R", right_finger, right_finger + (1 if right_finger % 2 == 0 else 0))):
-        first = 0 if net == "OUT_L" else 3 * units
-        (pad,) = gate_bar(canvas, strip, first, first + units - 1, net, [strip.centre(finger)])
-        column_x = strip.columns[column]
-        y = T.PMOS_GATE_ROW
-        canvas.rect("Metal1.drawing", min(pad, column_x) - METAL1_WIDTH / 2, y - METAL1_WIDTH / 2,
-                    max(pad, column_x) + METAL1_WIDTH / 2, y + METAL1_WIDTH / 2)
-        canvas.rect("Metal1.drawing", column_x - METAL1_WIDTH / 2, y - METAL1_WIDTH / 2,
-                    column_x + METAL1_WIDTH / 2, strip.y + 0.05)
+    if spec.kind == sizing.SYMMETRIC:
+        left_finger = units // 2
+        right_finger = 3 * units + units // 2
+        for net, finger, column in (("OUT_L", left_finger, left_finger + (1 if left_finger % 2 == 0 else 0)),
+                                    ("OUT_R", right_finger, right_finger + (1 if right_finger % 2 == 0 else 0))):
+            first = 0 if net == "OUT_L" else 3 * units
+            (pad,) = gate_bar(canvas, strip, first, first + units - 1, net, [strip.centre(finger)])
+            column_x = strip.columns[column]
+            y = T.PMOS_GATE_ROW
+            canvas.rect("Metal1.drawing", min(pad, column_x) - METAL1_WIDTH / 2, y - METAL1_WIDTH / 2,
+                        max(pad, column_x) + METAL1_WIDTH / 2, y + METAL1_WIDTH / 2)
+            canvas.rect("Metal1.drawing", column_x - METAL1_WIDTH / 2, y - METAL1_WIDTH / 2,
+                        column_x + METAL1_WIDTH / 2, strip.y + 0.05)
 
-    for column in range(0, ng + 1, 2):
-        column_to(canvas, strip, column, T.VDD_RAIL_Y)
-    strip.left_drains = list(range(1, 2 * units, 2))
-    strip.right_drains = list(range(2 * units + 1, ng, 2))
+    for column in range(strip.ng + 1):
+        if column % 2 == strip.supply:
+            column_to(canvas, strip, column, T.VDD_RAIL_Y)
+
+    # Short fingers reach the load track on their drain columns
+    reach = T.LOAD_TRACK + VIA_SIZE / 2 + VIA_ENDCAP
+    if strip.top < reach:
+        for column in strip.left_drains + strip.right_drains:
+            column_to(canvas, strip, column, reach)
     return strip
+
+
+# ----------------------------------------------------------------------------
+# Load resistors
+# ----------------------------------------------------------------------------
+
+# A resistor outline keeps this far from a PMOS strip (the strip's pSD, then
+# pSD.b to the resistor's own) and from any other diffusion or poly (Sal.d).
+RESISTOR_FROM_PMOS = 0.49
+RESISTOR_FROM_DEVICE = 0.20
+
+
+class ResistorGroup:
+    """resistors of one output side by side, with their outline and the via of each bottom head"""
+
+    def __init__(self, left, right, vias):
+        self.left = left
+        self.right = right
+        self.vias = vias
+
+
+def resistor_outline(canvas, resistor):
+    """outline of one turned resistor in um, (left, bottom, right, top) about its origin"""
+    box = canvas.variant("rhigh", w=resistor.w, l=resistor.l, b=resistor.b, ps=resistor.ps).bbox()
+    box = box.transformed(db.Trans(RESISTOR_TURNS, False, 0, 0))
+    return tuple(round(value * DBU, 3) for value in (box.left, box.bottom, box.right, box.top))
+
+
+def resistor_group_width(canvas, resistor, count):
+    left, _, right, _ = resistor_outline(canvas, resistor)
+    return snap(count * (right - left) + (count - 1) * T.RESISTOR_SPACE)
+
+
+def resistors(canvas, x, count, resistor, track):
+    """count rhigh of one output, turned so that their stripes run along the row
+
+    Every resistor is drawn alike, heads on the right.  The top head goes to
+    the VDD rail on Metal1, the bottom head to a Via1 on the output's Metal2
+    run at y = track.
+    """
+    variant = canvas.variant("rhigh", w=resistor.w, l=resistor.l, b=resistor.b, ps=resistor.ps)
+    left, bottom, right, top = resistor_outline(canvas, resistor)
+    low, high = T.RESISTOR_BAND
+    y = snap(low - bottom)
+    if top + y > high + 1e-9:
+        raise ValueError(f"rhigh of w = {resistor.w:g} um and b = {resistor.b} is taller than the resistor band")
+
+    heads = db.Region(variant.begin_shapes_rec(canvas.index("Metal1.drawing")))
+    heads = sorted((box_um(polygon.bbox().transformed(db.Trans(RESISTOR_TURNS, False, 0, 0)))
+                    for polygon in heads.merged().each()), key=lambda head: head[1])
+    if len(heads) != 2:
+        raise RuntimeError(f"rhigh PCell drew {len(heads)} Metal1 heads, expected two")
+    (foot_left, foot_bottom, foot_right, foot_top), (top_left, top_bottom, top_right, _) = heads
+
+    vias = []
+    position = x
+    for _ in range(count):
+        shift = snap(position - left)
+        canvas.place(variant, shift, y, RESISTOR_TURNS)
+
+        # Top head to VDD
+        canvas.rect("Metal1.drawing", shift + top_left, y + top_bottom, shift + top_right, T.VDD_RAIL_Y)
+
+        # Bottom head to the output run
+        via_x = snap(shift + (foot_left + foot_right) / 2)
+        reach = track + VIA_SIZE / 2 + VIA_ENDCAP
+        canvas.rect("Metal1.drawing", shift + foot_left, y + foot_bottom, shift + foot_right,
+                    max(y + foot_top, reach))
+        canvas.via1(via_x, track, vertical_m2=False)
+        vias.append(via_x)
+        position = snap(position + right - left + T.RESISTOR_SPACE)
+
+    return ResistorGroup(x, snap(position - T.RESISTOR_SPACE), vias)
+
+
+def box_um(box):
+    return tuple(round(value * DBU, 3) for value in (box.left, box.bottom, box.right, box.top))

@@ -46,13 +46,36 @@ PMOS_BAND       = (2.39, 3.30)
 NMOS_GATE_ROW   = 1.69
 PMOS_GATE_ROW   = 2.17
 
-# Metal2 runs inside a cell: the tail node, pair drains and load drains
+# Metal2 runs inside a cell: the tail node, pair drains and load drains.
+# Where a cell carries load resistors, each output goes on to its own along
+# its drain track, and Y crosses the tail on its load track.
 SOURCE_TRACK    = 0.70
 DRAIN_TRACK     = 1.15
 LOAD_TRACK      = 2.98
 
 # Every signal pin spans these two router tracks of Metal3.
 PIN_SPAN        = (1.46, 2.36)
+
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+
+# Outline (SalBlock and EXTBlock) of every load resistor.  It keeps 0.31 um
+# from the ptap1 pSD under VSS and 0.20 um from the ntap1 diffusion at
+# 3.63 um, with no room to spare.
+RESISTOR_BAND   = (0.49, 3.43)
+
+# Between two resistor outlines (EXTB.b), and from an outline to the cell
+# side, which clears a kit neighbour's pSD (0.16 um over its side) by EXTB.c.
+RESISTOR_SPACE  = 0.31
+RESISTOR_EDGE   = 0.47
+
+# Over resistors NWell keeps the band about the VDD rail that a flipped row
+# above draws there anyway.  Wells of the next row then merge with it
+# wherever they end, and the ntap1 row stays whole.  The PMOS pSD band stops
+# this far short of the full NWell band (pSD.b).
+RESISTOR_WELL   = (round(2 * CELL_HEIGHT - NWELL_TOP, 3), NWELL_TOP)
+PSD_SPACE       = 0.31
 
 # ----------------------------------------------------------------------------
 # Bias tracks

@@ -7,7 +7,8 @@ import math
 from yomdel import frame, primitives
 from yomdel import sizing
 from yomdel import template as T
-from yomdel.geometry import METAL_MIN_LENGTH, METAL_WIDTH, VIA_ENDCAP, VIA_SIZE, snap
+from yomdel.geometry import GATE_VIA_PAD, POLY_PAD, snap
+from yomdel.wiring import m2_horizontal, m2_vertical, on_grid
 
 NAME = "mcml_buf"
 PORTS = ("A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS")
@@ -23,37 +24,31 @@ PORT_KINDS = {
 }
 MARGIN = 0.30
 
-
-def on_grid(x, low, high):
-    """pin track nearest x that stays within low..high"""
-    tracks = [i * T.PIN_GRID for i in range(math.ceil(low / T.PIN_GRID), math.floor(high / T.PIN_GRID) + 1)]
-    if not tracks:
-        raise ValueError(f"no pin track between {low:.3f} and {high:.3f}")
-    return snap(min(tracks, key=lambda track: abs(track - x)))
+# Two vertical Metal2 runs on neighbouring pin tracks clear each other, and
+# two runs on one track clear each other with their via landings this far apart.
+CLEAR = T.PIN_GRID
+END_CLEAR = 0.50
 
 
-def m2_horizontal(canvas, x0, x1, y):
-    canvas.rect("Metal2.drawing", min(x0, x1) - VIA_SIZE / 2 - VIA_ENDCAP, y - METAL_WIDTH / 2,
-                max(x0, x1) + VIA_SIZE / 2 + VIA_ENDCAP, y + METAL_WIDTH / 2)
+def build(canvas, current=30e-6, least_swing=sizing.DEFAULT_SWING,
+          tail=sizing.DEFAULT_TAIL, load=sizing.DEFAULT_LOAD):
+    sizes = sizing.Sizes(current, least_swing, tail, load)
+    resistive = load.kind == sizing.RESISTOR
 
-
-def m2_vertical(canvas, x, y0, y1, grow="up"):
-    """a vertical run, stretched to the least length that the area rule allows"""
-    low = min(y0, y1) - METAL_WIDTH / 2
-    high = max(y0, y1) + METAL_WIDTH / 2
-    if grow == "up":
-        high = max(high, low + METAL_MIN_LENGTH)
-    else:
-        low = min(low, high - METAL_MIN_LENGTH)
-    canvas.rect("Metal2.drawing", x - METAL_WIDTH / 2, low, x + METAL_WIDTH / 2, high)
-
-
-def build(canvas, current=30e-6, least_swing=sizing.DEFAULT_SWING):
-    sizes = sizing.Sizes(current, least_swing)
+    # Room for the Y resistors left of the devices.  The devices move right
+    # by whole pin tracks, so that every pin keeps its place among them.
+    origin = MARGIN
+    leftmost = MARGIN
+    if resistive:
+        y_group_right = T.RESISTOR_EDGE + primitives.resistor_group_width(canvas, load.resistor, sizes.units)
+        steps = math.ceil((y_group_right + primitives.RESISTOR_FROM_DEVICE - MARGIN) / T.PIN_GRID - 1e-9)
+        origin = snap(MARGIN + steps * T.PIN_GRID)
+        y_group_right = snap(origin - primitives.RESISTOR_FROM_DEVICE)
+        leftmost = snap(y_group_right + primitives.RESISTOR_FROM_PMOS)
 
     # Tail, then the pair sharing the tail's last drain column
-    tail = primitives.tail(canvas, MARGIN, sizes.units)
-    pair_x = snap(tail.right - primitives.SHARED_OVERLAP)
+    tail_strip = primitives.tail(canvas, origin, sizes.units, tail)
+    pair_x = snap(tail_strip.right - primitives.SHARED_OVERLAP)
     probe = primitives.Strip("nmos", pair_x, T.NMOS_BAND[0], sizing.PAIR_FINGER_W, sizing.PAIR_L,
                              2 * sizes.pair_fingers)
     half = sizes.pair_fingers
@@ -64,36 +59,49 @@ def build(canvas, current=30e-6, least_swing=sizing.DEFAULT_SWING):
     pair = primitives.pair(canvas, pair_x, sizing.PAIR_FINGER_W, sizing.PAIR_L, half,
                            left="A_N", right="A", left_pads=[a_n_pin], right_pads=[a_pin])
 
-    width = T.cell_width(math.ceil((pair.right + MARGIN) / T.SITE_WIDTH))
+    # Output pins and the load strip between them
+    vbn_x = tail_strip.pads["VBN"][len(tail_strip.pads["VBN"]) // 4]
+    y_drains = [pair.columns[i] for i in pair.left_drains]
+    y_n_drains = [pair.columns[i] for i in pair.right_drains]
+    y_n_pin = on_grid(min(y_n_drains), a_pin - 0.96, a_pin - 0.48)
+    if load.kind == sizing.SYMMETRIC:
+        load_x = symmetric_load_x(sizes.units, load, vbn_x + 0.5)
+        plan = primitives.load_probe(load_x, sizes.units, load)
+        y_pin = on_grid(max(plan.columns[i] for i in plan.left_drains), vbn_x + 0.5, min(y_drains))
+    else:
+        y_pin = on_grid(a_n_pin - T.PIN_GRID, vbn_x + 0.5, a_n_pin - T.PIN_GRID)
+        load_x = vbp_load_x(sizes.units, load, y_pin, y_n_pin, pair.right, leftmost)
+        plan = primitives.load_probe(load_x, sizes.units, load)
+
+    blockers = [vbn_x, a_n_pin, a_pin, y_pin, y_n_pin]
+    vbp_x = next((x for x in primitives.vbp_pads(plan) if all(abs(x - other) >= CLEAR - 1e-9 for other in blockers)),
+                 None)
+    if vbp_x is None:
+        raise ValueError(f"no place for the VBP contact of load {load.name}")
 
     # Loads
-    load = primitives.load(canvas, MARGIN, sizes.units)
+    load_strip = primitives.load(canvas, load_x, sizes.units, load, vbp_pads=[vbp_x])
+    edge = max(pair.right, load_strip.right, vbp_x + GATE_VIA_PAD / 2) + MARGIN
 
     # Tail node
-    columns = [tail.columns[i] for i in tail.drains] + [pair.columns[i] for i in pair.sources]
+    columns = [tail_strip.columns[i] for i in tail_strip.drains] + [pair.columns[i] for i in pair.sources]
     for x in sorted(set(columns)):
         canvas.via1(x, T.SOURCE_TRACK, vertical_m2=False)
     m2_horizontal(canvas, min(columns), max(columns), T.SOURCE_TRACK)
 
     # VBN down to the tail gates
-    vbn_x = tail.pads["VBN"][len(tail.pads["VBN"]) // 4]
     canvas.gate_via(vbn_x, T.NMOS_GATE_ROW)
     canvas.via2(vbn_x, T.VBN_Y)
     m2_vertical(canvas, vbn_x, T.VBN_Y, T.NMOS_GATE_ROW)
 
     # VBP down to the load gates
-    vbp_x = load.pads["VBP"][0]
     canvas.gate_via(vbp_x, T.PMOS_GATE_ROW)
     canvas.via2(vbp_x, T.VBP_Y)
     m2_vertical(canvas, vbp_x, T.PMOS_GATE_ROW, T.VBP_Y, grow="down")
 
     # Outputs: pair drains, a vertical up, then along the load drains
-    y_drains = [pair.columns[i] for i in pair.left_drains]
-    y_n_drains = [pair.columns[i] for i in pair.right_drains]
-    y_loads = [load.columns[i] for i in load.left_drains]
-    y_n_loads = [load.columns[i] for i in load.right_drains]
-    y_pin = on_grid(max(y_loads), vbn_x + 0.5, min(y_drains))
-    y_n_pin = on_grid(min(y_n_drains), a_pin - 0.96, a_pin - 0.48)
+    y_loads = [load_strip.columns[i] for i in load_strip.left_drains]
+    y_n_loads = [load_strip.columns[i] for i in load_strip.right_drains]
     for net_pin, drains, loads in ((y_pin, y_drains, y_loads), (y_n_pin, y_n_drains, y_n_loads)):
         for x in drains:
             canvas.via1(x, T.DRAIN_TRACK, vertical_m2=False)
@@ -107,10 +115,70 @@ def build(canvas, current=30e-6, least_swing=sizing.DEFAULT_SWING):
     for x in (a_n_pin, a_pin):
         canvas.gate_via(x, T.NMOS_GATE_ROW)
 
+    # Resistors on both sides, where the full NWell band stops
+    well = None
+    if resistive:
+        y_n_group_x = snap(max(pair.right + primitives.RESISTOR_FROM_DEVICE,
+                               load_strip.right + primitives.RESISTOR_FROM_PMOS,
+                               vbp_x + POLY_PAD / 2 + primitives.RESISTOR_FROM_DEVICE))
+        y_group, y_n_group = resistor_groups(canvas, y_group_right, y_n_group_x, sizes.units, load,
+                                             y_pin, y_n_drains)
+        well = (y_group.right, y_n_group.left)
+        edge = y_n_group.right + T.RESISTOR_EDGE
+
+    width = T.cell_width(math.ceil(edge / T.SITE_WIDTH))
     canvas.flatten()
-    frame.draw(canvas, width)
+    frame.draw(canvas, width, well=well)
 
     low, high = T.PIN_SPAN
     for net, x in (("A", a_pin), ("A_N", a_n_pin), ("Y", y_pin), ("Y_N", y_n_pin)):
         canvas.pin(T.PIN_LAYER, net, x - T.PIN_WIDTH / 2, low, x + T.PIN_WIDTH / 2, high)
     return width
+
+
+def symmetric_load_x(units, load, lowest_pin):
+    """left end of a symmetric load strip
+
+    The strip sits at the margin unless the Y pin's first track lies right of
+    its last Y drain (a long tail puts VBN there), and then moves up to it.
+    """
+    plan = primitives.load_probe(MARGIN, units, load)
+    last_drain = max(plan.columns[i] for i in plan.left_drains)
+    return snap(MARGIN + max(0.0, lowest_pin - last_drain))
+
+
+def vbp_load_x(units, load, y_pin, y_n_pin, pair_right, leftmost=MARGIN):
+    """left end of a strip of VBP devices whose middle lies between the output pins
+
+    Each side's drains must end a column short of the other pin, and the
+    strip ends inside the pair where it can, to cost no width.  It starts at
+    leftmost or further right.
+    """
+    plan = primitives.load_probe(0.0, units, load)
+    pitch = load.l + primitives.INNER_DIFFUSION
+    middle = plan.columns[units]
+    lowest = max(y_pin - pitch + END_CLEAR, leftmost + middle)
+    highest = y_n_pin + pitch - END_CLEAR
+    wanted = pair_right + primitives.RESISTOR_FROM_DEVICE - primitives.RESISTOR_FROM_PMOS - (plan.length - middle)
+    return snap(max(lowest, min(highest, wanted)) - middle)
+
+
+def resistor_groups(canvas, y_right, y_n_left, units, load, y_pin, y_n_drains):
+    """the Y resistors ending at y_right and the Y_N resistors from y_n_left, with their output runs
+
+    Each output runs over its own resistors only, so that Y and Y_N are
+    nowhere side by side.
+    """
+    y_x = snap(y_right - primitives.resistor_group_width(canvas, load.resistor, units))
+    y_group = primitives.resistors(canvas, y_x, units, load.resistor, T.DRAIN_TRACK)
+    y_n_group = primitives.resistors(canvas, y_n_left, units, load.resistor, T.DRAIN_TRACK)
+
+    # Y: along its load track over the tail, down at its nearest head
+    nearest = max(y_group.vias)
+    m2_horizontal(canvas, nearest, y_pin, T.LOAD_TRACK)
+    m2_vertical(canvas, nearest, T.DRAIN_TRACK, T.LOAD_TRACK, grow=None)
+    m2_horizontal(canvas, min(y_group.vias), nearest, T.DRAIN_TRACK)
+
+    # Y_N: on along its drain track, under the A pin
+    m2_horizontal(canvas, max(y_n_drains), max(y_n_group.vias), T.DRAIN_TRACK)
+    return y_group, y_n_group

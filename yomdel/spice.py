@@ -1,0 +1,146 @@
+# ----------------------------------------------------------------------------
+# spice.py   ngspice runs with the kit's models, one folder each
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+from yomdel.kit import kit_root
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+    res:     str = "typ"
+    cap:     str = "typ"
+
+    def label(self):
+        return f"{self.process} {self.vdd:.2f} V {self.temp:g} C res {self.res}"
+
+
+TT      = Corner("tt",      "tt", 1.20,  25, "typ", "typ")
+SS_COLD = Corner("ss_cold", "ss", 1.08, -40, "bcs", "wcs")
+SS_HOT  = Corner("ss_hot",  "ss", 1.08, 125, "bcs", "wcs")
+
+
+def models_folder():
+    return os.path.join(kit_root(), "libs.tech", "ngspice", "models")
+
+
+def header(corner, seed=None):
+    """model, temperature and supply lines; a seed draws one mismatch sample"""
+    folder = models_folder()
+    end = "_mismatch" if seed is not None else ""
+    lines = [
+        f".lib {folder}/cornerMOSlv.lib mos_{corner.process}{end}",
+        f".lib {folder}/cornerRES.lib res_{corner.res}{end}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f".option seed={seed if seed is not None else 1}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# One run
+# ----------------------------------------------------------------------------
+
+# ngspice keeps going after most of these, so the log is searched for them.
+ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
+                    r"timestep too small|no such command|unable to open|could not find a valid modelname|"
+                    r"^too (few|many) parameters", re.I | re.M)
+FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+).*failed!", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\b", re.M)
+
+
+def spiceinit():
+    source = os.path.join(kit_root(), "libs.tech", "ngspice", ".spiceinit")
+    with open(source) as handle:
+        text = handle.read()
+    return text + "\nset num_threads=1\n"
+
+
+def parse(log):
+    """every 'name = number' line of an ngspice log; later lines win"""
+    values = {}
+    for name, text in VALUE.findall(log):
+        values[name] = float(text)
+    return values
+
+
+def check(log, wanted=()):
+    """raise SpiceError for an error line, or for a wanted figure that is missing or not finite"""
+    found = ERRORS.search(log)
+    if found:
+        line = log[found.start():].splitlines()[0].strip()
+        raise SpiceError(f"ngspice: {line[:200]}")
+    values = parse(log)
+    failed = set(FAILED_MEASURE.findall(log))
+    for name in wanted:
+        if name in failed:
+            raise SpiceError(f"measure {name} failed")
+        if name not in values:
+            raise SpiceError(f"no value for {name} in the log")
+        if not math.isfinite(values[name]):
+            raise SpiceError(f"{name} is {values[name]}")
+    return values
+
+
+def run(deck, folder, wanted=(), timeout=600):
+    """run one deck in its own folder and return its figures"""
+    if os.path.exists(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice took over {timeout} s in {folder}") from None
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} in {folder}")
+    try:
+        return check(log, wanted)
+    except SpiceError as error:
+        raise SpiceError(f"{error} ({folder}/run.log)") from None
+
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run_all(jobs, count=None):
+    """run (key, function) pairs over the cores; a failed job gives its exception as the result"""
+    def one(job):
+        key, function = job
+        try:
+            return key, function()
+        except Exception as error:
+            return key, error
+
+    with ThreadPoolExecutor(count or workers()) as pool:
+        return dict(pool.map(one, jobs))

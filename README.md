@@ -28,6 +28,9 @@ Other calls are given in the table below.
 | `make drc`, `make lvs`, `make pex`               | `signoff run` with `--only` for that check          |
 | `make check-template`                            | template check of the rebuilt GDS and LEF           |
 | `make views`                                     | copies rebuilt views over the committed ones        |
+| `make study-load`                                | the load study: every candidate drawn, extracted and simulated (several minutes) |
+| `python -m yomdel.study.candidates build/study/load` | GDS, CDL and LEF of the load study cells, and their signoff configuration |
+| `python -m yomdel.study.headroom mcml_buf --corner ss --temp -40` | stack headroom of the extracted cell, device table in build/study/headroom |
 
 `--itail` must be a whole number of 10 uA units. `--swing` is the least swing of the bias slice
 that the cell is built for, between 0.40 V and 0.46 V (default 0.44 V, the least swing that the
