@@ -7,8 +7,8 @@ requirements and the plan, worked concrete cases with ngspice on plain kit devic
 plan's starting sizes, and reported only faults they could show. The plan was then changed,
 and the tables below take every finding from the review of the plan (yomdel design review),
 with its fix and the test or run that covers it. Changes that the design work made to the plan
-were reviewed the same way (section 5). Only mcml_buf is drawn so far, so most covering tests
-have not run yet and stand in the pending list of the sign-off configuration.
+were reviewed the same way (section 5). Only mcml_buf and mcml_bias are drawn so far, so most
+covering tests have not run yet and stand in the pending list of the sign-off configuration.
 
 
 1 Serious findings
@@ -33,11 +33,11 @@ column refer to yomdel architecture.
      - serious
      - Upper pairs are wider than the lower pair (16 um upper pairs give 78 mV at ss 125 C),
        and the design swing is raised to 0.52 V (sections 2.2 and 2.5).
-     - Not run yet: the margin rows of every two-level cell at ss 125 C on the extracted
-       netlist (``latch_margin``, ``celem_margin``, ``detff_margin``, ``mux2_margin``,
-       ``pdly4_margin``), and a unit case of the headroom study at 49 mV that must fail.
-       These cells are not drawn and the headroom study is not written. Listed in the pending
-       list of the sign-off configuration.
+     - The headroom study (the buf_stack bench) has a unit case at 49 mV that must fail, and
+       ``buf_margin`` passes on the extracted mcml_buf in the fixture with 190 mV at ss 125 C
+       (``signoff run``). Not run yet: the margin rows of the two-level cells
+       (``latch_margin``, ``celem_margin``, ``detff_margin``, ``mux2_margin``,
+       ``pdly4_margin``), which are not drawn. Listed in the pending list.
    * - R2
      - A C-element whose keeper is steered from an A-over-B stack holds through A, B and the
        keeper in series, which is three levels. The margin is -3 mV at ss 125 C and the hold
@@ -56,9 +56,8 @@ column refer to yomdel architecture.
      - serious
      - The copy of IREF is cascoded, and the 0.52 V design swing follows from a written
        budget of every loss (section 2.2).
-     - Not run yet: ``bias_replica_swing`` at -40, 25 and 125 C on the extracted mcml_bias at
-       ss. mcml_bias is not drawn and its bench is not written. Listed in the pending list of
-       the sign-off configuration.
+     - ``bias_replica_swing`` on the extracted mcml_bias (``signoff run``, bias bench): 0.467,
+       0.472 and 0.482 V at ss, -40, 25 and 125 C, and 0.517 to 0.535 V at tt.
    * - R4
      - VBP is set by a one-level replica, but two-level cells sink 2 to 4% less tail current
        and the PMOS triode load sits near saturation. At ss the latch, mux2 and DETFF swing
@@ -66,10 +65,11 @@ column refer to yomdel architecture.
      - serious
      - The replica copies the deepest stack, the loads are symmetric, and tails are built
        from 1 um unit fingers (section 2.2).
-     - Not run yet: signoff logic levels at ss on every two-level cell, and the cold swing
-       rows at -40 C (``latch_cold_swing``, ``celem_cold_swing``, ``detff_cold_swing``,
-       ``mux2_cold_swing``, ``pdly4_cold_swing``). mcml_bias and these cells are not drawn.
-       Listed in the pending list of the sign-off configuration.
+     - mcml_buf passes signoff logic at ss with the extracted mcml_bias as its fixture, and
+       ``buf_cold_swing`` gives 0.466 V at ss -40 C with the fixture's 0.7 mV drop
+       (``signoff run``). Not run yet: the same on every two-level cell (``latch_cold_swing``,
+       ``celem_cold_swing``, ``detff_cold_swing``, ``mux2_cold_swing``,
+       ``pdly4_cold_swing``), which are not drawn. Listed in the pending list.
    * - R5
      - mcml_dly1h at 10 uA with a three times longer load, biased at the replica's VBP,
        swings 0.15 to 0.38 V. A cell built with ``--swing 0.4`` swings 0.30 to 0.35 V,
@@ -79,10 +79,11 @@ column refer to yomdel architecture.
        takes whole 10 uA units. ``--swing`` names the least swing of the bias slice, and a
        cell built for a swing other than its bias is refused (sections 2.1 and 2.6).
      - The sizing unit test refuses 25u and checks that tails and loads are unit counts, as
-       part of ``make test``. Not run yet: ``dly1h_cold_swing`` at ss -40 C (mcml_dly1h is
-       not drawn), and the celem ``--swing 0.4`` call built with its matching bias and run
-       through signoff logic (mcml_celem and mcml_bias are not drawn). Listed in the pending
-       list of the sign-off configuration.
+       part of ``make test``, and ``python -m yomdel.units`` holds the unit devices of the
+       mcml_bias schematic to yomdel.sizing in a test. Not run yet: ``dly1h_cold_swing`` at ss
+       -40 C (mcml_dly1h is not drawn), and the celem ``--swing 0.4`` call built with its
+       matching bias and run through signoff logic (mcml_celem is not drawn, and mcml_bias is
+       drawn for 0.44 V only). Listed in the pending list.
    * - R6
      - On mcml_buf at 10 fF, the 50% point of the P side misses the true differential
        crossing by -20 to -38 ps on rise and +25 to +134 ps on fall. The triode load gives
@@ -91,10 +92,10 @@ column refer to yomdel architecture.
      - Loads are symmetric. Where a corner shows another crossing share, the Liberty output
        thresholds of that corner are set to it, and a second simulation at three grid points
        per cell must agree within 2 ps (section 2.1).
-     - Not run yet: ``buf_crossing`` on mcml_buf, then the crossing row of every later cell
-       (``latch_crossing``, ``celem_crossing`` and the others). The crossing bench is not
-       written. Listed in the pending list of the sign-off configuration, where a miss stays
-       listed while it fails.
+     - Open. ``buf_crossing`` on mcml_buf misses by 103 ps at tt and 66 ps at ss
+       (``signoff run``, buf_cross bench), because the chosen resistor and PMOS load does not
+       give the two edges alike shapes and the crossing share moves from 0.545 to 0.669 over
+       the grid at tt. Listed in the pending list, with the crossing rows of the later cells.
    * - R7
      - The fixture's mcml_bias shares the supply of the cell under test and draws at least
        52 uA, so signoff sees 2.7 times the leakage of a 30 uA cell against a bar of 1.35.
@@ -104,9 +105,10 @@ column refer to yomdel architecture.
      - mcml_bias runs from its own copy of the supply in every fixture. Energy is compared
        with signoff's measurement in the first arcs run, and a 'tool:' entry with a bench of
        the project stands in if that measurement cannot serve (sections 2.2 and 6).
-     - Not run yet: ``signoff run --only arcs`` on mcml_buf at tt and ss. There is no
-       Liberty because the characteriser is not written. Listed in the pending list of the
-       sign-off configuration.
+     - ``signoff run`` arcs on mcml_buf at tt and ss: leakage, capacitance, delay and slew
+       pass with the bias on its own supply copy. The energy items fail for the reason that
+       the pending list gives under 'tool:', and the buf_energy bench stands in (ratio 1.01 at
+       tt and ss).
    * - R8
      - On 2 cores, 2,000 runs at 2.9 core-seconds take 48 minutes of characterisation and
        77 minutes in all, above the 60 minutes allowed for CI. Constraint tables of 5 x 5
@@ -114,8 +116,9 @@ column refer to yomdel architecture.
      - serious
      - Constraints are scalar, each ngspice process takes one grid row, every step has a
        budget for 2 and 8 cores, and CI prints the core-seconds of each step (section 9.1).
-     - Not run yet: a whole CI run on two cores (``taskset -c 0,1``) at each review. The
-       characteriser, which takes most of the time, is not written.
+     - The characteriser takes 18 ngspice runs and about 275 core-seconds for tt and ss
+       (``make char``), once the fixture's bias has its extracted fingers joined. Not run yet:
+       a whole CI run on two cores (``taskset -c 0,1``).
    * - R9
      - mcml2cmos built as a five-transistor mirror amplifier lets its tail drop to 21 to
        24 uA at ss with the input low, a margin of -51 to -60 mV.
@@ -167,10 +170,10 @@ Table 2 lists the findings that the review classed as minor.
      - minor
      - A tail current of at least 95% in every settled state is a row of its own
        (section 2.5).
-     - Not run yet: ``buf_tail`` on mcml_buf, then ``latch_tail``, ``celem_tail`` and the
-       other tail rows as their cells are drawn, and a unit case of the headroom study at 94%
-       that must fail. The headroom study is not written. Listed in the pending list of the
-       sign-off configuration.
+     - ``buf_tail`` on mcml_buf in the fixture: 105% at ss and 110% at tt, least over -40, 25
+       and 125 C (``signoff run``), and a unit case of the headroom study at 94% that must
+       fail. Not run yet: ``latch_tail``, ``celem_tail`` and the other tail rows, whose cells
+       are not drawn. Listed in the pending list.
    * - M2
      - While one upper pair of the DETFF crosses, its three 30 uA parts are unequal (7.4 uA
        against 41 uA), so the held Q swing rises to 0.62 V and the setup window widens.
@@ -262,9 +265,10 @@ the plan as it then stood, and each led to the fix given here.
        (sections 2.2, 2.6 and 9.3).
      - The load study (``make study-load``) measured the swing gain at ss, 1.08 V, -40 C:
        4.3 for the symmetric loads and 1.76 for the chosen resistor load, so the 0.7 mV drop
-       costs 1.2% of swing and the plan's 50.4 um VSS strap pitch keeps the budget. The cold
-       swing rows with the fixture's drop (``buf_cold_swing`` first) run once mcml_bias is
-       the fixture.
+       costs 1.2% of swing and the plan's 50.4 um VSS strap pitch keeps the budget.
+       ``buf_cold_swing`` runs in the fixture with the drop between the extracted mcml_bias
+       and the cell: 0.466 V at ss -40 C, and 0.464 V at mean minus 3 sigma of 30 samples at
+       tt -40 C (``signoff run``). The routed block places its VSS straps 50.4 um apart.
    * - S4
      - CMOS pins judged at MCML levels: an mcml2cmos output that only falls to 0.60 V passes
        as low against VDD - 0.40 V, and cmos2mcml is driven with 0.68 V as its low.
@@ -405,7 +409,73 @@ lists the findings.
      - The bias bench (``bias_settle``).
 
 
-6 Findings not taken
+6 Review of the redesigned bias
+===============================
+
+The fixes for B1 to B5 changed mcml_bias again: a VBN driver (a cascoded six-unit copy of the
+reference into a PMOS mirror and a second six-unit diode whose gate is VBN), a servo with a
+four-unit tail and an output mirror of two, a servo tail trim (MSX and MSL), larger capacitors,
+the unit devices of the load study, and a slice rule of 240 tail units and 7.2 mm of Metal3 per
+bias net. These went to one more fresh reviewer with the requirements and the plan, who rebuilt
+the bias and reproduced its swing and settling figures within 1 mV and 15 ns. Table 6 lists the
+findings.
+
+.. list-table:: Table 6. Review of the redesigned bias
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - E1
+     - The slice rule bounds the bias nets by length, and admits 240 units lumped behind
+       7.2 mm of Metal3. At ss, 1.08 V, 125 C (res bcs) VBP then settles in 549 ns with
+       buffers and 592 ns with 16 C-elements, whose reset sinks load VBN with 77 fF per unit
+       while RST is low.
+     - serious
+     - The slice rule bounds each bias net by its RC: at most 240 tail units and at most
+       3.6 mm of Metal3 between mcml_bias and the farthest tail (7.2 mm only where the load is
+       spread along the line), with a reset sink unit counted as 1.35 tail units.
+     - The bias bench with the largest load lumped behind the longest line that the rule
+       allows, at ss 125 C (``bias_settle``).
+   * - E2
+     - Phase margin at ff, 1.32 V, -40 C, res wcs with 240 units lumped at the bias is 57.9
+       degrees (59.2 at 1.20 V), against the claimed least of 69.6. The servo tail trim
+       carries 10 uA where 23 uA was meant, and its cap never acts, so it hardly narrows the
+       loop gain over corners. The locked corners keep 78 degrees or more.
+     - minor
+     - The trim must copy four ninths of the replica PMOS current at the replica's drain
+       voltage; then the loop is re-run over loads at every corner.
+     - Open. The bias study (``make study-bias``) on the schematic with the doubled servo of
+       E4 gives 56.7 degrees at ff -40 C res wcs with no load and 53.6 with 16 units, and
+       60.4 and 57.7 (32 units) at ss -40 C res wcs. Neither corner is locked, and the locked
+       corners keep 74 degrees or more. Listed in the pending list.
+   * - E4
+     - Found in sign-off, not by the reviewer. The first extracted mcml_bias settled in
+       541 ns at ss, 1.08 V, 125 C with the largest slice (schematic 471 ns). The reference
+       gate, charged by IREF alone, took 175 ns, VBN then waited on a 60 uA driver, and VBP
+       slewed from VDD with a 40 uA servo. Wiring coupling into IREF and vbn_ref added 70 ns.
+     - serious
+     - The VBN driver and the servo, with its trim, are doubled (120 uA per driver branch, an
+       eight-unit servo tail). In the layout vbn_ref runs on Metal2 and a VDD line shields
+       IREF from VBP.
+     - ``bias_settle`` on the extracted cell: 379 ns at ss 125 C and 282 ns at tt
+       (``signoff run``). The bias study gives 335 ns on the schematic.
+   * - E3
+     - Sixteen C-elements leaving reset together pull VBN down by 20 to 33 mV, because each
+       reset sink drops from saturation to no drain voltage and takes gate charge from VBN.
+       A buffer on the slice is then still 12 to 24% short of its swing 10 ns after RST
+       falls. A bench with one C-element sees a 6 mV dip and passes.
+     - minor
+     - The reset sink keeps its gate charge (its current is steered to VDD while RST is low),
+       or the slice rule limits reset sinks to about 24 units per mcml_bias.
+     - Not run yet: a slice bench with the largest number of C-elements leaving reset
+       together. mcml_celem is not drawn. Listed in the pending list.
+
+
+7 Findings not taken
 ====================
 
 Every finding and case was taken into the plan and none was dropped. No requirement was eased,

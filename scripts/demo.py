@@ -21,6 +21,7 @@ SAMPLES = [
     ("MCML_LOAD",   {"units": "3"}),
     ("MCML_KEEPER", {"w": "1.8u", "l": "0.13u", "ng": "2"}),
     ("mcml_buf",    {"itail": "30u", "swing": "0.42"}),
+    ("mcml_bias",   {}),
 ]
 
 

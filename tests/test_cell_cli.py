@@ -30,7 +30,8 @@ def shapes(path):
     return result
 
 
-@pytest.mark.parametrize("arguments", [["buf", "--itail", "30u", "--swing", "0.4"], ["buf"], ["mcml_buf"]])
+@pytest.mark.parametrize("arguments", [["buf", "--itail", "30u", "--swing", "0.4"], ["buf"], ["mcml_buf"], ["bias"],
+                                       ["mcml_bias"]])
 def test_good_calls_write_a_cell(tmp_path, arguments):
     output = tmp_path / "cell.gds"
     result = run(arguments + ["-o", str(output)], ROOT)
@@ -55,6 +56,7 @@ def test_least_swing_and_default_draw_the_same_cell(tmp_path):
     (["buf", "--itail", "lots"], "cannot read current"),
     (["buf", "--swing", "0.39"], "outside"),
     (["buf", "--swing", "0.47"], "outside"),
+    (["bias", "--swing", "0.4"], "drawn for a least swing of 0.44 V only"),
 ])
 def test_bad_calls_fail_on_one_line(tmp_path, arguments, words):
     output = tmp_path / "cell.gds"

@@ -394,8 +394,11 @@ def bench(extracted, folder, header_text):
     return headroom.main(["mcml_buf"], environment)
 
 
-def hand_margin(extracted, folder, device, state, vbp):
-    """Vds from the node voltages of one device less the model's vdss, on a deck of its own"""
+def hand_margin(extracted, folder, device, state, vbn, vbp):
+    """Vds from the node voltages of one device less the model's vdss, on a deck of its own
+
+    The bias nets are held at the levels that the bench printed, so the
+    check repeats the cell alone and not the fixture."""
     line = next(line for line in extracted.read_text().splitlines() if line.split()[:1] == [device])
     drain, _, source = line.split()[1:4]
     ports = {"a", "a_n", "y", "y_n", "vbn", "vbp", "vdd", "vss"}
@@ -406,12 +409,9 @@ def hand_margin(extracted, folder, device, state, vbp):
     vdd = TT.vdd
     low, middle = vdd - 0.40, vdd - 0.20
     levels = {"A=1": (vdd, low), "A=0": (low, vdd), "A=x": (middle, middle)}[state]
-    diodes = [f"Xdiode{index} vbn vbn ground ground sg13_lv_nmos w={sizing.TAIL_FINGER_W:g}u l={sizing.TAIL_L:g}u"
-              for index in range(sizing.TAIL_FINGERS)]
     deck = "\n".join([
         "* hand check of one device", spice.header(TT).rstrip(), f'.include "{extracted}"',
-        "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vground ground 0 -0.7m", "Iref vdd vbn 10u", *diodes,
-        f"Vbp vbp 0 {vbp}", f"Va a 0 {levels[0]}", f"Van a_n 0 {levels[1]}",
+        "Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vbn vbn 0 {vbn}", f"Vbp vbp 0 {vbp}", f"Va a 0 {levels[0]}", f"Van a_n 0 {levels[1]}",
         "Xdut a a_n y y_n vbn vbp vdd vss mcml_buf",
         ".control", "op",
         f"let drain_v = v({node(drain)})", f"let source_v = v({node(source)})",
@@ -430,7 +430,7 @@ def test_margin_against_hand_calculation(extracted, tmp_path, capsys):
     pair = min((entry for entry in rows if entry["kind"] == "pair"), key=lambda entry: float(entry["margin_mv"]))
 
     for entry in (least, pair):
-        by_hand = hand_margin(extracted, tmp_path, entry["device"], entry["state"], printed["vbp_v"])
+        by_hand = hand_margin(extracted, tmp_path, entry["device"], entry["state"], printed["vbn_v"], printed["vbp_v"])
         assert by_hand == pytest.approx(float(entry["margin_mv"]), abs=1.0)
     assert float(printed["margin_mv"]) == pytest.approx(float(least["margin_mv"]), abs=0.1)
     assert 0 < float(printed["margin_mv"]) < 1000
@@ -442,3 +442,23 @@ def test_failed_simulation_fails_the_bench(extracted, tmp_path, capsys):
     out = capsys.readouterr()
     assert "margin_mv" not in out.out
     assert not os.path.exists(tmp_path / "headroom.csv")
+
+
+# ----------------------------------------------------------------------------
+# Fixture bias
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vbn, vbp", [(0.0, 0.36), (0.42, 1.2), (-0.01, 0.36), (0.42, 1.21)])
+def test_fixture_bias_off_the_supply_fails(vbn, vbp):
+    with pytest.raises(HeadroomError, match="outside the supply"):
+        headroom.FixtureBias().accept({"vbn_v": vbn, "vbp_v": vbp, "supply_v": 1.2})
+
+
+def test_fixture_bias_gives_vbp():
+    assert headroom.FixtureBias().accept({"vbn_v": 0.42, "vbp_v": 0.36, "supply_v": 1.2}) == 0.36
+
+
+def test_fixture_bias_without_its_netlist_fails(monkeypatch):
+    monkeypatch.setattr(headroom.fixture, "missing", lambda: ["build/fixture/bias.spice"])
+    with pytest.raises(HeadroomError, match="the fixture needs"):
+        headroom.FixtureBias().lines(None)

@@ -140,6 +140,14 @@ def test_clean_cell_passes(clean_gds, capsys):
     assert_passes(run(capsys, clean_gds.parent))
 
 
+def test_clean_bias_passes(tmp_path, capsys):
+    layout, cell = generate("bias")
+    write(layout, cell, str(tmp_path / "mcml_bias.gds"))
+    code = check.main(["mcml_bias", "--gds-dir", str(tmp_path), "--lef-dir", str(LEF.parent)])
+    assert capsys.readouterr().out.splitlines() == ["template check: PASS (1 cells)"]
+    assert code == 0
+
+
 # ----------------------------------------------------------------------------
 # Rails and bias tracks in the GDS
 # ----------------------------------------------------------------------------

@@ -12,7 +12,8 @@ from yomdel.geometry import Canvas
 from yomdel.kit import KitError, db
 
 CELLS = {
-    "buf": "mcml_buf",
+    "buf":  "mcml_buf",
+    "bias": "mcml_bias",
 }
 
 SWING_PROPERTY = "yomdel_least_swing"
@@ -73,7 +74,7 @@ def main(argv=None):
 
     try:
         layout, cell = generate(arguments.cell, current, arguments.swing)
-    except KitError as error:
+    except (KitError, sizing.SizingError) as error:
         return fail(str(error))
 
     temporary = arguments.output + ".partial"

@@ -6,31 +6,32 @@ from yomdel import template as T
 from yomdel.geometry import CONT_SIZE
 
 
-def draw(canvas, width, bias=True, well=None):
+def draw(canvas, width, bias=True, well=None, wells=None):
     """everything of the template that does not depend on the cell's devices
 
     A cell with resistors gives well, the left and right ends of the full
-    NWell band.  Beyond them NWell keeps only its rail band and the PMOS pSD
-    band stops short, while both tie rows run the full width.
+    NWell band, or wells, a list of such spans from left to right.  Beyond
+    them NWell keeps only its rail band and the PMOS pSD band stops short,
+    while both tie rows run the full width.
     """
     height = T.CELL_HEIGHT
     outer = (-T.NWELL_OVERHANG, width + T.NWELL_OVERHANG)
-    well_left, well_right = well or outer
-    left_cut = well_left > outer[0]
-    right_cut = well_right < outer[1]
+    if wells is None:
+        wells = [well or outer]
 
     # Boundary
     canvas.rect("prBoundary.boundary", 0, 0, width, height)
 
     # Wells and implants
-    canvas.rect("NWell.drawing", well_left, T.NWELL_BOTTOM, well_right, T.NWELL_TOP)
-    if left_cut or right_cut:
+    cut = wells != [outer]
+    if cut:
         canvas.rect("NWell.drawing", outer[0], T.RESISTOR_WELL[0], outer[1], T.RESISTOR_WELL[1])
-    pmos_band = (well_left + T.PSD_SPACE if left_cut else -T.PSD_OVERHANG,
-                 well_right - T.PSD_SPACE if right_cut else width + T.PSD_OVERHANG)
-    for (bottom, top), (left, right) in ((T.PSD_NMOS_TIE, (-T.PSD_OVERHANG, width + T.PSD_OVERHANG)),
-                                         (T.PSD_PMOS, pmos_band)):
-        canvas.rect("pSD.drawing", left, bottom, right, top)
+    for well_left, well_right in wells:
+        canvas.rect("NWell.drawing", well_left, T.NWELL_BOTTOM, well_right, T.NWELL_TOP)
+        left = well_left + T.PSD_SPACE if well_left > outer[0] else -T.PSD_OVERHANG
+        right = well_right - T.PSD_SPACE if well_right < outer[1] else width + T.PSD_OVERHANG
+        canvas.rect("pSD.drawing", left, T.PSD_PMOS[0], right, T.PSD_PMOS[1])
+    canvas.rect("pSD.drawing", -T.PSD_OVERHANG, T.PSD_NMOS_TIE[0], width + T.PSD_OVERHANG, T.PSD_NMOS_TIE[1])
 
     # Ties under both rails
     for (bottom, top), rail_y in ((T.SUBSTRATE_TIE, T.VSS_RAIL_Y), (T.WELL_TIE, T.VDD_RAIL_Y)):

@@ -146,9 +146,23 @@ class McmlCell(db.PCellDeclarationHelper):
         render(self.cell, lambda canvas: self.module.build(canvas, current, swing, tail, load))
 
 
+class McmlSchematicCell(db.PCellDeclarationHelper):
+    """a library cell drawn to its schematic's own sizes, with no parameters"""
+
+    def __init__(self, module):
+        super().__init__()
+        self.module = module
+
+    def display_text_impl(self):
+        return self.module.NAME
+
+    def produce_impl(self):
+        render(self.cell, lambda canvas: self.module.build(canvas))
+
+
 class Yomdel(db.Library):
     def __init__(self):
-        from yomdel.cells import mcml_buf
+        from yomdel.cells import mcml_bias, mcml_buf
 
         self.description = "yomdel MCML cells for SG13G2"
         self.layout().register_pcell("MCML_TAIL", McmlTail())
@@ -156,6 +170,7 @@ class Yomdel(db.Library):
         self.layout().register_pcell("MCML_LOAD", McmlLoad())
         self.layout().register_pcell("MCML_KEEPER", McmlKeeper())
         self.layout().register_pcell(mcml_buf.NAME, McmlCell(mcml_buf))
+        self.layout().register_pcell(mcml_bias.NAME, McmlSchematicCell(mcml_bias))
         self.register(LIBRARY_NAME)
 
 

@@ -92,17 +92,23 @@ def column_to(canvas, strip, column, y):
 # MCML_TAIL
 # ----------------------------------------------------------------------------
 
-def tail(canvas, x, units, spec=sizing.DEFAULT_TAIL, pad_every_finger=True):
-    """unit fingers with gate VBN, drains on even columns and sources on odd"""
+def tail(canvas, x, units, spec=sizing.DEFAULT_TAIL, pad_every_finger=True, gate="VBN", source_rail=True):
+    """unit fingers with gate VBN, drains on even columns and sources on odd
+
+    A unit inside a series stack keeps its sources off the VSS rail, and the
+    cell wires them.
+    """
     ng = units * spec.fingers
     strip = place(canvas, "nmos", x, spec.finger_w, spec.l, ng)
     pads = [strip.centre(i) for i in range(ng)] if pad_every_finger else None
-    pads = gate_bar(canvas, strip, 0, ng - 1, "VBN", pads)
+    pads = gate_bar(canvas, strip, 0, ng - 1, gate, pads)
     canvas.rect("Metal1.drawing", pads[0] - PAD_WIDTH / 2, T.NMOS_GATE_ROW - METAL1_WIDTH / 2,
                 pads[-1] + PAD_WIDTH / 2, T.NMOS_GATE_ROW + METAL1_WIDTH / 2)
-    for column in range(1, ng + 1, 2):
-        column_to(canvas, strip, column, T.VSS_RAIL_Y)
+    if source_rail:
+        for column in range(1, ng + 1, 2):
+            column_to(canvas, strip, column, T.VSS_RAIL_Y)
     strip.drains = list(range(0, ng + 1, 2))
+    strip.sources = list(range(1, ng + 1, 2))
     return strip
 
 

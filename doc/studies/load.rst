@@ -236,6 +236,7 @@ swing could reach at 30 uA and 0.52 V is about 1.3 ns.
 
 The swing budget of the plan allows 3.1% of swing for the VSS drop between mcml_bias and a cell,
 which at a swing gain of 4.5 and a tail loss of 0.98% per mV is 0.7 mV. The chosen load's gain at
-ss -40 C is 1.76, so the same 0.7 mV now costs 0.7 x 1.00 %/mV x 1.76 = 1.2% (1.00 %/mV is the
-unit tail's loss at ss -40 C found by the review of the design changes). VSS straps stay at most
-50.4 um apart, as the plan sets, which keeps the drop at 0.7 mV with margin.
+ss -40 C is 1.76, and the t3 unit tail loses 1.32% of its current per mV of VSS rise there (from
+the mcml_bias schematic runs of its datasheet), so the same 0.7 mV now costs
+0.7 x 1.32 %/mV x 1.76 = 1.6%. VSS straps stay at most 50.4 um apart, as the plan sets, which
+keeps the drop at 0.7 mV with margin.

@@ -12,7 +12,7 @@ import re
 import sys
 from dataclasses import dataclass, field
 
-from yomdel import sizing, spice
+from yomdel import fixture, sizing, spice
 from yomdel.spice import SS_HOT, TT
 
 NMOS            = "sg13_lv_nmos"
@@ -393,7 +393,8 @@ class IdealBias:
         self.swing = swing
 
     def lines(self, cell):
-        lines = [f"Iref bias_vdd vbn {sizing.UNIT_CURRENT:g}"]
+        lines = ["Ebias_vdd bias_vdd 0 vdd 0 1", f"Vbias_ground bias_ground 0 {-BIAS_DROP:g}",
+                 f"Iref bias_vdd vbn {sizing.UNIT_CURRENT:g}"]
         for finger in range(sizing.TAIL_FINGERS):
             lines.append(f"Xdiode{finger} vbn vbn bias_ground bias_ground {NMOS} w={sizing.TAIL_FINGER_W:g}u "
                          f"l={sizing.TAIL_L:g}u ng=1")
@@ -455,6 +456,27 @@ print vbp_v replica_swing_v reach_low reach_high
         return values["vbp_v"]
 
 
+class FixtureBias:
+    """the extracted mcml_bias of the signoff fixture, on its own supply copy"""
+
+    wanted = ("vbn_v", "vbp_v")
+
+    def lines(self, cell):
+        absent = fixture.missing()
+        if absent:
+            raise HeadroomError(f"the fixture needs {', '.join(absent)}; make extract writes it")
+        return fixture.deck_lines()
+
+    def control(self, cell, vdd):
+        return "op\nlet vbn_v = v(vbn)\nlet vbp_v = v(vbp)\nprint vbn_v vbp_v\n"
+
+    def accept(self, values):
+        for name in self.wanted:
+            if not 0 < values[name] < values["supply_v"]:
+                raise HeadroomError(f"{name} is {values[name]:.4f} V, outside the supply")
+        return values["vbp_v"]
+
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
@@ -491,8 +513,7 @@ def deck(cell, bias, models, netlist_path, vdd, title):
     parts = devices(cell)
     first = chosen[0].levels(vdd)
     lines = [f"* {title}", models.rstrip(), f'.include "{os.path.abspath(netlist_path)}"', "",
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-             "Ebias_vdd bias_vdd 0 vdd 0 1", f"Vbias_ground bias_ground 0 {-BIAS_DROP:g}", ""]
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
     lines += bias.lines(cell) + [""]
     for name, partner in cell.inputs:
         for port in (name, partner):
@@ -567,6 +588,7 @@ class Readings:
     tails:  list
     swings: list
     vbp:    float = math.nan
+    vbn:    float = math.nan
 
 
 def readings(cell, chosen, values, vdd):
@@ -696,6 +718,7 @@ def study(cell_name, netlist_path, models, vdd, folder, title, bias=None):
     vbp = bias.accept(values)
     result = readings(cell, chosen, values, vdd)
     result.vbp = vbp
+    result.vbn = values.get("vbn_v", math.nan)
     write_table(result, table)
     return result
 
@@ -740,7 +763,9 @@ def main(argv=None, environment=None):
     parser.add_argument("--netlist")
     parser.add_argument("--corner", choices=sorted(CORNERS))
     parser.add_argument("--temp", type=float)
-    parser.add_argument("--swing", type=float, default=sizing.DESIGN_SWING)
+    parser.add_argument("--ideal", action="store_true",
+                        help="an ideal servo on a replica of the cell in place of the extracted mcml_bias")
+    parser.add_argument("--swing", type=float, default=sizing.DESIGN_SWING, help="the ideal servo's swing")
     parser.add_argument("--out")
     arguments = parser.parse_args(argv)
 
@@ -748,7 +773,7 @@ def main(argv=None, environment=None):
         bench = setting(environment)
         if bench:
             if arguments.netlist or arguments.corner or arguments.temp is not None or arguments.out:
-                raise HeadroomError("signoff sets the netlist, corner and folder; give only the cell and --swing")
+                raise HeadroomError("signoff sets the netlist, corner and folder; give only the cell")
             netlist, models, vdd, folder, where = bench
         else:
             chosen = corner(arguments.corner or "tt", arguments.temp)
@@ -757,8 +782,8 @@ def main(argv=None, environment=None):
             folder = arguments.out or os.path.join("build", "study", "headroom", arguments.cell,
                                                    f"{chosen.process}_{chosen.temp:g}C")
         os.makedirs(folder, exist_ok=True)
-        result = study(arguments.cell, netlist, models, vdd, folder, f"headroom of {arguments.cell}, {where}",
-                       IdealBias(arguments.swing))
+        bias = IdealBias(arguments.swing) if arguments.ideal else FixtureBias()
+        result = study(arguments.cell, netlist, models, vdd, folder, f"headroom of {arguments.cell}, {where}", bias)
         found = figures(result)
     except (HeadroomError, spice.SpiceError, OSError) as error:
         print(f"yomdel.study.headroom: {error}", file=sys.stderr)
@@ -767,6 +792,8 @@ def main(argv=None, environment=None):
     for name, value in found.items():
         print(f"{name} = {printed(value)}")
     print(f"vbp_v = {result.vbp:.6f}")
+    if not math.isnan(result.vbn):
+        print(f"vbn_v = {result.vbn:.6f}")
     print(f"yomdel.study.headroom: table in {os.path.join(folder, 'headroom.csv')}", file=sys.stderr)
     return 0
 

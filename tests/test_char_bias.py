@@ -1,0 +1,128 @@
+# ----------------------------------------------------------------------------
+# test_char_bias.py   mcml_bias static figures, Liberty cell and Verilog
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import pytest
+
+from yomdel import spice
+from yomdel.char import bias, liberty, verilog
+from yomdel.char import cells as setup
+from yomdel.char.cells import CharError
+from yomdel.char.liberty import LibertyError
+
+from test_char_liberty import result as buffer_result
+
+ROOT   = Path(__file__).resolve().parents[1]
+CORNER = setup.corner("tt")
+
+
+def values(**changes):
+    found = {"supply_a": 560e-6, "vbn_v": 0.42, "vbp_v": 0.36, "iref_v": 0.70, "iref_cap_f": 2.5e-12}
+    found.update(changes)
+    return found
+
+
+def bias_result(power_w=1.2 * 560e-6):
+    return {"cell": "mcml_bias", "corner": "tt", "supply_a": power_w / 1.2, "power_w": power_w,
+            "vbn_v": 0.42, "vbp_v": 0.36, "iref_v": 0.70, "iref_cap_f": 2.5e-12}
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_figures_take_the_power_at_the_corner_supply():
+    found = bias.figures(CORNER, values())
+    assert found["power_w"] == pytest.approx(1.2 * 560e-6)
+    assert found["iref_cap_f"] == 2.5e-12
+
+
+@pytest.mark.parametrize("name", bias.WANTED)
+def test_missing_figure_fails(name):
+    found = values()
+    del found[name]
+    with pytest.raises(CharError, match="printed no"):
+        bias.figures(CORNER, found)
+
+
+@pytest.mark.parametrize("changes, error", [
+    ({"vbn_v": 0.0}, "outside the supply"),
+    ({"vbp_v": 1.2}, "outside the supply"),
+    ({"iref_v": -0.01}, "outside the supply"),
+    ({"supply_a": 9.9e-6}, "less than IREF"),
+    ({"iref_cap_f": -1e-15}, "reads"),
+])
+def test_figure_off_its_range_fails(changes, error):
+    with pytest.raises(CharError, match=error):
+        bias.figures(CORNER, values(**changes))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match="no extracted netlist"):
+        bias.deck(CORNER, str(tmp_path / "absent.spice"), "* models\n")
+
+
+def test_measurement_by_hand(tmp_path):
+    # A stand-in cell: 10 kOhm from VDD to VSS, two 40 kOhm dividers for VBN
+    # and VBP, and IREF into 1 pF beside 100 kOhm.  The supply gives IREF
+    # plus 180 uA, and the pin reads 1 pF.
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(".subckt mcml_bias IREF VBN VBP VDD VSS\n"
+                       "Rload VDD VSS 10k\nRiref IREF VSS 100k\nCiref IREF VSS 1p\n"
+                       "Rvbn VDD VBN 20k\nRvbn2 VBN VSS 20k\nRvbp VDD VBP 20k\nRvbp2 VBP VSS 20k\n.ends\n")
+    found = bias.characterise(CORNER, str(tmp_path / "run"), str(netlist))
+    assert found["supply_a"] == pytest.approx(10e-6 + 1.2 / 10e3 + 2 * 1.2 / 40e3, rel=1e-3)
+    assert found["vbn_v"] == pytest.approx(0.6, rel=1e-3)
+    assert found["iref_v"] == pytest.approx(10e-6 * 100e3, rel=1e-3)
+    assert found["iref_cap_f"] == pytest.approx(1e-12, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Liberty and Verilog
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def written(tmp_path):
+    path = tmp_path / "yomdel_tt.lib"
+    path.write_text(liberty.text(CORNER, [buffer_result(), bias_result()], "test"))
+    return path
+
+
+def test_bias_cell_has_pins_and_no_arc(written):
+    cell = liberty.read(str(written)).one("cell", "mcml_bias")
+    assert cell.one("pin", "IREF").attributes["direction"] == "input"
+    assert float(cell.one("pin", "IREF").attributes["capacitance"]) == pytest.approx(2.5)
+    for port in ("VBN", "VBP"):
+        pin = cell.one("pin", port)
+        assert pin.attributes["direction"] == "output"
+        assert not pin.find("timing") and "function" not in pin.attributes
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(1.2 * 560e-6 * 1e9)
+
+
+def test_written_bias_agrees_with_its_measurement(written):
+    liberty.compare(str(written), [buffer_result(), bias_result()])
+
+
+def test_bias_power_off_its_measurement_is_caught(written):
+    with pytest.raises(LibertyError, match="cell_leakage_power"):
+        liberty.compare(str(written), [buffer_result(), bias_result(power_w=1.2 * 561e-6)])
+
+
+def test_library_without_a_logic_cell_fails():
+    with pytest.raises(LibertyError, match="no cell with arcs"):
+        liberty.text(CORNER, [bias_result()], "test")
+
+
+def test_bias_verilog_holds_the_ports_alone():
+    text = verilog.bias_text("yomdel_tt.lib")
+    assert "module mcml_bias (IREF, VBN, VBP, VDD, VSS);" in text
+    assert "  input  IREF;" in text and "  output VBN, VBP;" in text and "  inout  VDD, VSS;" in text
+    assert "assign" not in text
+    assert text.splitlines()[0].startswith("// mcml_bias.v   generated by python -m yomdel.char.verilog")
+
+
+def test_committed_bias_verilog_is_the_generated_one():
+    assert (ROOT / "verilog" / "mcml_bias.v").read_text() == verilog.bias_text("yomdel_tt.lib")
