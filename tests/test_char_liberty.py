@@ -154,11 +154,15 @@ def committed(corner):
 
 
 def test_leakage_by_hand():
-    # VDD times the three 10 uA units of the tail
+    # VDD times the three 10 uA units of the tail.  The drawn bias runs the
+    # unit tails 5 to 11% above 10 uA at tt and ss (mcml_bias datasheet,
+    # section 3), so the figure must lie between 1.0 and 1.15 times the
+    # design value.
     for name, vdd in (("tt", 1.20), ("ss", 1.08)):
         cell = committed(name).one("cell", "mcml_buf")
         for group in cell.find("leakage_power"):
-            assert float(group.attributes["value"]) * 1e-9 == pytest.approx(vdd * 30e-6, rel=0.10)
+            ratio = float(group.attributes["value"]) * 1e-9 / (vdd * 30e-6)
+            assert 1.0 <= ratio <= 1.15
 
 
 def test_energy_at_unequal_loads_by_hand():

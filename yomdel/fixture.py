@@ -7,6 +7,7 @@ import os
 import re
 import sys
 
+from yomdel import units
 
 ROOT            = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
@@ -162,17 +163,10 @@ def bias_netlist(root=ROOT, join=True):
     if not os.path.isfile(path):
         raise FixtureError(f"no extracted mcml_bias {path}; it is written by signoff extract")
     with open(path) as handle:
-        netlist = handle.read().splitlines()
-
-    joined = []
-    for line in netlist:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
+        netlist = handle.read()
 
     renamed, ports, inside = [], None, False
-    for line in joined:
+    for line in units.logical_lines(netlist):
         opening = SUBCKT.match(line)
         if opening:
             if ports is not None:

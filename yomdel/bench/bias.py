@@ -41,16 +41,6 @@ class BenchError(RuntimeError):
 # Opening the loop
 # ----------------------------------------------------------------------------
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
 def on_net(node, net):
     """the net itself, or one of its pieces in a netlist extracted with resistance"""
     lowered, name = node.lower(), net.lower()
@@ -64,7 +54,7 @@ def open_loop(text, cell=CELL, net=LOOP_NET, driver=DRIVER_NET):
     the VBP capacitor and every cell reach VBP through gates or wires.  Both
     probes are zero at DC, so the operating point is the closed loop's."""
     out, moved, inside, found, probe_net = [], [], False, False, None
-    for line in logical_lines(text):
+    for line in units.logical_lines(text):
         tokens = line.split()
         head = tokens[0].lower() if tokens else ""
 

@@ -2,11 +2,12 @@
 # bench.py   shared set-up of the characteriser's own benches
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 from dataclasses import dataclass
 
-from yomdel import spice
+from yomdel import fixture, spice
 from yomdel.char import cells as setup
 from yomdel.char.cells import CharError
 
@@ -22,6 +23,24 @@ class Setting:
     corner:  object
     folder:  str
     library: str
+
+
+def parser(prog, description):
+    """the command line that every bench shares"""
+    found = argparse.ArgumentParser(prog=prog, description=description)
+    found.add_argument("cell")
+    for option in ("--corner", "--netlist", "--lib", "--out"):
+        found.add_argument(option)
+    return found
+
+
+def given(environment, arguments, bench_name, cell):
+    """the setting of a bench run, its folder made and the fixture written"""
+    found = setting(environment, arguments.corner, arguments.netlist, arguments.out, arguments.lib, bench_name,
+                    cell.netlist())
+    os.makedirs(found.folder, exist_ok=True)
+    fixture.write()
+    return found
 
 
 def setting(environment, corner_name=None, netlist=None, folder=None, library=None, bench="bench", default_netlist=None):

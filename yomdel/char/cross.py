@@ -2,7 +2,6 @@
 # cross.py   Liberty delay against the true differential crossing
 # ----------------------------------------------------------------------------
 
-import argparse
 import os
 import sys
 
@@ -62,21 +61,11 @@ def errors(table, crossings):
 
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
-    parser = argparse.ArgumentParser(prog="python -m yomdel.char.cross",
-                                     description="Liberty delay against the differential crossing")
-    parser.add_argument("cell")
-    parser.add_argument("--corner")
-    parser.add_argument("--netlist")
-    parser.add_argument("--lib")
-    parser.add_argument("--out")
-    arguments = parser.parse_args(argv)
+    arguments = bench.parser("python -m yomdel.char.cross", "Liberty delay against the differential crossing").parse_args(argv)
 
     try:
         cell = setup.cell(arguments.cell)
-        given = bench.setting(environment, arguments.corner, arguments.netlist, arguments.out,
-                              arguments.lib, "cross", cell.netlist())
-        os.makedirs(given.folder, exist_ok=True)
-        fixture.write()
+        given = bench.given(environment, arguments, "cross", cell)
         library = liberty.read(given.library)
         crossings = simulate(cell, given, bench.POINTS)
         found = {}

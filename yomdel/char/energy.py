@@ -2,7 +2,6 @@
 # energy.py   Liberty energy against the supply, at unequal loads
 # ----------------------------------------------------------------------------
 
-import argparse
 import os
 import sys
 
@@ -77,21 +76,11 @@ def ratio(table, measured):
 
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
-    parser = argparse.ArgumentParser(prog="python -m yomdel.char.energy",
-                                     description="Liberty energy against the supply at unequal loads")
-    parser.add_argument("cell")
-    parser.add_argument("--corner")
-    parser.add_argument("--netlist")
-    parser.add_argument("--lib")
-    parser.add_argument("--out")
-    arguments = parser.parse_args(argv)
+    arguments = bench.parser("python -m yomdel.char.energy", "Liberty energy against the supply at unequal loads").parse_args(argv)
 
     try:
         cell = setup.cell(arguments.cell)
-        given = bench.setting(environment, arguments.corner, arguments.netlist, arguments.out,
-                              arguments.lib, "energy", cell.netlist())
-        os.makedirs(given.folder, exist_ok=True)
-        fixture.write()
+        given = bench.given(environment, arguments, "energy", cell)
         library = liberty.read(given.library)
         measured = simulate(cell, given)
         table = predicted(library, cell)
