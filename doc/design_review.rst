@@ -6,9 +6,12 @@ Before design began, the plan (yomdel architecture) was reviewed by reviewers wh
 requirements and the plan, worked concrete cases with ngspice on plain kit devices at the
 plan's starting sizes, and reported only faults they could show. The plan was then changed,
 and the tables below take every finding from the review of the plan (yomdel design review),
-with its fix and the test or run that covers it. Changes that the design work made to the plan
-were reviewed the same way (section 5). Only mcml_buf and mcml_bias are drawn so far, so most
-covering tests have not run yet and stand in the pending list of the sign-off configuration.
+with its fix and the test or run that covers it. The changed plan, the changes that the design
+work made to it and the redesigned bias each went to one more reviewer who saw only the
+requirements and the plan (sections 4 to 6). The resizing of the bias driver and servo after
+its first extraction (E4) was found and fixed in sign-off and went to no reviewer. Only
+mcml_buf and mcml_bias are drawn so far, so most covering tests have not run yet and stand in
+the pending list of the sign-off configuration.
 
 
 1 Serious findings

@@ -147,3 +147,24 @@ def test_long_line_fails(cells, monkeypatch):
     monkeypatch.setattr(routed, "SLICE_LINE", cells[block.BIAS].width + 100.0)
     faults, _ = routed.check(routed.read_def(design()), NETLIST, cells)
     assert any(fault.startswith("VBN runs") and "far end of chain_01" in fault for fault in faults)
+
+
+def test_strap_gap_just_past_the_pitch_fails(cells):
+    straps = [x + 10 if index == 7 else x for index, x in enumerate(STRAPS)]
+    faults, _ = routed.check(routed.read_def(design(straps=straps)), NETLIST, cells)
+    assert len(faults) == 1 and faults[0].startswith("VSS straps lie up to 50.41 um apart")
+
+
+def test_def_without_its_header_fails():
+    with pytest.raises(routed.RoutedError, match="no UNITS or DIEAREA"):
+        routed.read_def(design().replace("DIEAREA", "DIE_AREA"))
+
+
+@pytest.mark.parametrize("shortfall, fails", [(0.1, True), (-0.1, False)])
+def test_line_just_past_the_slice_rule(cells, monkeypatch, shortfall, fails):
+    # the figure is printed to 0.1 um, so the limit moves by that much
+    _, figures = routed.check(routed.read_def(design()), NETLIST, cells)
+    longest = max(float(figures[f"{net}_line_um"].split()[0]) for net in ("VBN", "VBP"))
+    monkeypatch.setattr(routed, "SLICE_LINE", longest - shortfall)
+    faults, _ = routed.check(routed.read_def(design()), NETLIST, cells)
+    assert any(fault.startswith("VBN runs") for fault in faults) == fails

@@ -76,18 +76,14 @@ def missing(root=ROOT):
 # Bias subcircuit
 # ----------------------------------------------------------------------------
 
-MOS_MODELS      = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED          = ("w", "ng", "ad", "as", "pd", "ps")
-SCALES          = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-                   "f": 1e-15, "": 1.0}
-VALUE           = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)$", re.I)
 
 
 def value(text, where):
-    found = VALUE.match(text)
-    if not found:
+    found = units.number(text)
+    if found is None:
         raise FixtureError(f"{where}: cannot read the value {text!r}")
-    return float(found.group(1)) * SCALES[found.group(2).lower()]
+    return found
 
 
 def merge_fingers(lines):
@@ -103,7 +99,7 @@ def merge_fingers(lines):
     merged, order, kept = {}, [], []
     for line in lines:
         tokens = line.split()
-        if len(tokens) < 6 or tokens[0][:1].lower() != "x" or tokens[5].lower() not in MOS_MODELS:
+        if len(tokens) < 6 or tokens[0][:1].lower() != "x" or tokens[5].lower() not in units.MOS_MODELS:
             kept.append(line)
             continue
         name, drain, gate, source, bulk, model = tokens[:6]

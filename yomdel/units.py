@@ -39,7 +39,8 @@ SCHEMATICS = {
     },
 }
 
-RESISTOR_MODEL = "rhigh"
+RESISTOR_MODEL  = "rhigh"
+MOS_MODELS      = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def tail_device(units):
@@ -84,12 +85,12 @@ def expected(cell):
 # Reading a schematic
 # ----------------------------------------------------------------------------
 
-SCALE   = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-NUMBER  = re.compile(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munp]?)", re.I)
+SCALE   = {"": 1.0, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER  = re.compile(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[kmunpf]?)", re.I)
 
 
 def number(text):
-    """a CDL value in SI units, or None for an expression or anything else"""
+    """a CDL or SPICE value in SI units, or None for an expression or anything else"""
     match = NUMBER.fullmatch(text.strip())
     if not match:
         return None

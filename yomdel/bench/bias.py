@@ -15,7 +15,6 @@ DECK        = os.path.join(ROOT, "benches", "bias.sp")
 CELL        = "mcml_bias"
 LOOP_NET    = "VBP"
 DRIVER_NET  = "VBP_OTA"
-MOS_MODELS  = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 CORNERS     = {"tt": TT, "ss_cold": SS_COLD, "ss_hot": SS_HOT}
 
 SETTLE      = ("settle_vbn_bare_ns", "settle_vbp_bare_ns", "settle_vbn_load_ns", "settle_vbp_load_ns")
@@ -79,7 +78,7 @@ def open_loop(text, cell=CELL, net=LOOP_NET, driver=DRIVER_NET):
 
         if inside and head[:1] in ("x", "m"):
             nodes = [token for token in tokens[1:] if "=" not in token]
-            if len(nodes) >= 5 and nodes[4].lower() in MOS_MODELS:
+            if len(nodes) >= 5 and nodes[4].lower() in units.MOS_MODELS:
                 drain, gate, source = nodes[0], nodes[1], nodes[2]
                 if on_net(drain, net) or on_net(source, net):
                     if on_net(gate, net):

@@ -48,6 +48,11 @@ def cell_area(cell_name, lef_folder="lef", root=setup.ROOT):
     return float(found.group(1)) * float(found.group(2))
 
 
+def pg_pins(power, ground):
+    return [f"    pg_pin ({power}) {{", "      pg_type : primary_power;", f"      voltage_name : {power};", "    }",
+            f"    pg_pin ({ground}) {{", "      pg_type : primary_ground;", f"      voltage_name : {ground};", "    }"]
+
+
 def cell_group(result, area):
     cell = setup.cell(result["cell"])
     p_in, n_in = cell.input_pair
@@ -60,9 +65,7 @@ def cell_group(result, area):
         lines += ["    leakage_power () {", f'      when : "{when}";',
                   f"      value : {number(states[state]['power_w'] * 1e9)};",
                   f"      related_pg_pin : {cell.power};", "    }"]
-    lines += [f"    pg_pin ({cell.power}) {{", "      pg_type : primary_power;", f"      voltage_name : {cell.power};",
-              "    }", f"    pg_pin ({cell.ground}) {{", "      pg_type : primary_ground;",
-              f"      voltage_name : {cell.ground};", "    }"]
+    lines += pg_pins(cell.power, cell.ground)
 
     # Bias pins carry no signal; their capacitance is the small-signal one at the bias point.
     for port in cell.bias:
@@ -100,9 +103,7 @@ def cell_group(result, area):
 def bias_group(result, area, power="VDD", ground="VSS"):
     """a cell with no logic: its area, supply power and pins, and no arc"""
     lines = [f"  cell ({result['cell']}) {{", f"    area : {number(area)};",
-             f"    cell_leakage_power : {number(result['power_w'] * 1e9)};",
-             f"    pg_pin ({power}) {{", "      pg_type : primary_power;", f"      voltage_name : {power};", "    }",
-             f"    pg_pin ({ground}) {{", "      pg_type : primary_ground;", f"      voltage_name : {ground};", "    }",
+             f"    cell_leakage_power : {number(result['power_w'] * 1e9)};", *pg_pins(power, ground),
              "    pin (IREF) {", "      direction : input;",
              f"      capacitance : {number(result['iref_cap_f'] * 1e12)};",
              f"      related_power_pin : {power};", f"      related_ground_pin : {ground};", "    }"]

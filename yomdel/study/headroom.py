@@ -464,7 +464,7 @@ class FixtureBias:
     def lines(self, cell):
         absent = fixture.missing()
         if absent:
-            raise HeadroomError(f"the fixture needs {', '.join(absent)}; make extract writes it")
+            raise HeadroomError(f"the fixture needs {', '.join(absent)}; make char writes it")
         return fixture.deck_lines()
 
     def control(self, cell, vdd):
@@ -705,9 +705,8 @@ def write_table(result, path):
 # Study
 # ----------------------------------------------------------------------------
 
-def study(cell_name, netlist_path, models, vdd, folder, title, bias=None):
+def study(cell_name, netlist_path, models, vdd, folder, title, bias):
     """the readings of one corner; the device table lands in the folder"""
-    bias = bias or IdealBias()
     cell = stacks(read(netlist_path, cell_name))
     table = os.path.join(folder, "headroom.csv")
     if os.path.exists(table):
