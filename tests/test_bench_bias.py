@@ -99,6 +99,11 @@ def test_cell_without_ends_fails():
         bias.open_loop(NETLIST.split(".ends")[0])
 
 
+def test_continuation_of_nothing_fails():
+    with pytest.raises(bias.BenchError, match="continues nothing"):
+        bias.open_loop("+ w=1u\n" + NETLIST)
+
+
 def test_cell_without_the_port_fails():
     with pytest.raises(bias.BenchError, match="no port VBP"):
         bias.open_loop(NETLIST.replace("IREF VBN VBP VDD VSS", "IREF VBN VBQ VDD VSS"))

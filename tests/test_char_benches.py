@@ -136,6 +136,11 @@ def test_broken_signoff_setting_fails(tmp_path, changes):
         bench.setting(environment(tmp_path, **changes))
 
 
+def test_missing_signoff_header_fails(tmp_path):
+    with pytest.raises(CharError, match="no header"):
+        bench.setting(environment(tmp_path, SIGNOFF_HEADER=str(tmp_path / "none.spice")))
+
+
 def test_command_line_options_refused_under_signoff(tmp_path):
     with pytest.raises(CharError):
         bench.setting(environment(tmp_path), corner_name="tt")

@@ -153,16 +153,37 @@ def committed(corner):
     return liberty.read(str(ROOT / "lib" / f"yomdel_{corner}.lib"))
 
 
-def test_leakage_by_hand():
-    # VDD times the three 10 uA units of the tail.  The drawn bias runs the
-    # unit tails 5 to 11% above 10 uA at tt and ss (mcml_bias datasheet,
-    # section 3), so the figure must lie between 1.0 and 1.15 times the
-    # design value.
-    for name, vdd in (("tt", 1.20), ("ss", 1.08)):
-        cell = committed(name).one("cell", "mcml_buf")
-        for group in cell.find("leakage_power"):
-            ratio = float(group.attributes["value"]) * 1e-9 / (vdd * 30e-6)
-            assert 1.0 <= ratio <= 1.15
+# The tail current that the headroom study reads from the tail device of the
+# extracted mcml_buf in the same fixture, as a share of the design's 30 uA
+# (bench buf_stack in signoff run, tt at 25 C and ss at 125 C, the Liberty
+# corners): a second simulation of the current that the leakage figure takes
+# from the supply.
+TAIL_SHARE = {"tt": 1.105, "ss": 1.054}
+VDD        = {"tt": 1.20, "ss": 1.08}
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_leakage_against_the_tail_current(name):
+    # An MCML cell's supply current is its tail current in either state
+    cell = committed(name).one("cell", "mcml_buf")
+    groups = cell.find("leakage_power")
+    assert len(groups) == 2
+    for group in groups:
+        watts = float(group.attributes["value"]) * 1e-9
+        assert watts == pytest.approx(VDD[name] * 30e-6 * TAIL_SHARE[name], rel=0.02)
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the drawn bias runs the unit tails 10.5% above 10 uA at tt (mcml_bias "
+        "datasheet, section 3), so the figure lies 10.5% above VDD x 30 uA"))),
+    "ss",
+])
+def test_leakage_by_hand(name):
+    # VDD times the three 10 uA units of the tail
+    cell = committed(name).one("cell", "mcml_buf")
+    for group in cell.find("leakage_power"):
+        assert float(group.attributes["value"]) * 1e-9 == pytest.approx(VDD[name] * 30e-6, rel=0.10)
 
 
 def test_energy_at_unequal_loads_by_hand():

@@ -270,6 +270,7 @@ def test_drawn_bias_keeps_the_extracted_port_order(tmp_path):
     (".subckt mcml_bias IREF VBN VBP VDD VSS\nR1 IREF VSS 1k\n", "has no .ends"),
     (".subckt mcml_bias IREF VBN VDD VSS\n.ends\n", "has ports"),
     (".subckt mcml_bias IREF VBN VBP VDD VSS\n.ends\n.subckt mcml_bias IREF VBN VBP VDD VSS\n.ends\n", "twice"),
+    ("* extracted\n+ IREF VBN VBP VDD VSS\n.subckt mcml_bias IREF VBN VBP VDD VSS\n.ends\n", "line 2 continues nothing"),
 ])
 def test_garbled_extracted_bias_fails(tmp_path, text, error):
     extracted(tmp_path, text)

@@ -140,9 +140,33 @@ def test_continued_line_is_read():
     assert units.differences(changed(old, f"{head}\n+ ng={tail}"), "mcml_bias") == []
 
 
+def test_continued_line_after_a_comment_is_read():
+    old = line_of("MRU")
+    head, _, tail = old.partition(" ng=")
+    assert units.differences(changed(old, f"{head}\n* a comment inside the statement\n+ ng={tail}"),
+                             "mcml_bias") == []
+
+
+@pytest.mark.parametrize("text, value", [("1.5u", 1.5e-6), ("2meg", 2e6), ("2m", 2e-3),
+                                         ("3mil", 76.2e-6), ("4a", 4e-18), ("5f", 5e-15), ("1e-3", 1e-3),
+                                         (".5", 0.5), ("-2k", -2e3), ("7", 7.0)])
+def test_spice_values(text, value):
+    assert units.number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["{w}", "u1", "", "1.2.3", "w*2", "1.5um", "0.9q"])
+def test_expression_is_not_a_value(text):
+    assert units.number(text) is None
+
+
 # ----------------------------------------------------------------------------
 # Schematics that cannot be read
 # ----------------------------------------------------------------------------
+
+def test_continuation_of_nothing_fails():
+    with pytest.raises(units.UnitsError, match="line 2 continues nothing"):
+        units.logical_lines("* title\n+ w=1u\n")
+
 
 def test_schematic_without_the_cell_fails():
     with pytest.raises(units.UnitsError, match="no subcircuit mcml_bias"):

@@ -161,8 +161,12 @@ def bias_netlist(root=ROOT, join=True):
     with open(path) as handle:
         netlist = handle.read()
 
+    try:
+        statements = units.logical_lines(netlist)
+    except units.UnitsError as error:
+        raise FixtureError(f"{path}: {error}") from None
     renamed, ports, inside = [], None, False
-    for line in units.logical_lines(netlist):
+    for line in statements:
         opening = SUBCKT.match(line)
         if opening:
             if ports is not None:

@@ -39,6 +39,53 @@ SS_COLD = Corner("ss_cold", "ss", 1.08, -40, "bcs", "wcs")
 SS_HOT  = Corner("ss_hot",  "ss", 1.08, 125, "bcs", "wcs")
 
 
+# ----------------------------------------------------------------------------
+# Signoff's command benches
+# ----------------------------------------------------------------------------
+
+@dataclass
+class SignoffBench:
+    """what signoff gives a bench that it runs as a command"""
+    netlist: str
+    header:  str      # a line that includes signoff's models header
+    folder:  str
+    vdd:     float    # nan when signoff gives no supply
+    corner:  str      # empty when signoff names none
+    where:   str      # corner, temperature and seed, for titles
+
+
+def signoff_bench(environment, required=()):
+    """signoff's variables when it runs the bench, or None when it does not
+
+    SIGNOFF_NETLIST, SIGNOFF_HEADER and SIGNOFF_DIR are always needed, and
+    required names any further variable that the bench needs.
+    """
+    netlist, header = environment.get("SIGNOFF_NETLIST"), environment.get("SIGNOFF_HEADER")
+    if not netlist and not header:
+        return None
+    if not netlist or not header:
+        raise SpiceError("SIGNOFF_NETLIST and SIGNOFF_HEADER must be set together")
+    for name in ("SIGNOFF_DIR", *required):
+        if not environment.get(name):
+            raise SpiceError(f"{name} is not set")
+    vdd = math.nan
+    if environment.get("SIGNOFF_VDD"):
+        try:
+            vdd = float(environment["SIGNOFF_VDD"])
+        except ValueError:
+            raise SpiceError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}") from None
+    if not os.path.isfile(header):
+        raise SpiceError(f"no header {header}")
+    where = " ".join(f"{key.lower()} {environment[f'SIGNOFF_{key}']}" for key in ("CORNER", "TEMP", "SEED")
+                     if environment.get(f"SIGNOFF_{key}"))
+    return SignoffBench(netlist, f'.include "{os.path.abspath(header)}"\n', environment["SIGNOFF_DIR"], vdd,
+                        environment.get("SIGNOFF_CORNER", ""), where)
+
+
+# ----------------------------------------------------------------------------
+# Models
+# ----------------------------------------------------------------------------
+
 def models_folder():
     return os.path.join(kit_root(), "libs.tech", "ngspice", "models")
 

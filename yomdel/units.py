@@ -85,26 +85,46 @@ def expected(cell):
 # Reading a schematic
 # ----------------------------------------------------------------------------
 
-SCALE   = {"": 1.0, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER  = re.compile(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[kmunpf]?)", re.I)
+# ngspice's scale factors.  ngspice ignores letters after a number and its
+# factor; the netlists read here carry none, so any such letter marks a
+# garbled value and is not read.
+SCALE   = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER  = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa]?)", re.I)
 
 
 def number(text):
-    """a CDL or SPICE value in SI units, or None for an expression or anything else"""
+    """a CDL or SPICE value in SI units, or None for an expression, a unit letter or anything else"""
     match = NUMBER.fullmatch(text.strip())
     if not match:
         return None
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
-def logical_lines(text):
+def numbered_lines(text):
+    """the statements of a netlist as (first line number, text)
+
+    Blank and comment lines are dropped first, so that a continuation line
+    joins the statement before it across comments, as in ngspice.  A
+    continuation with no statement before it fails.
+    """
     lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
+    for count, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise UnitsError(f"line {count} continues nothing")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
-            lines.append(raw.strip())
+            lines.append((count, line))
     return lines
+
+
+def logical_lines(text):
+    """the statements of a netlist, continuation lines joined and comments dropped"""
+    return [line for _, line in numbered_lines(text)]
 
 
 def devices(text, cell):

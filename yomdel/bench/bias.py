@@ -52,8 +52,12 @@ def open_loop(text, cell=CELL, net=LOOP_NET, driver=DRIVER_NET):
     Only the servo output stage has a drain or source on VBP; the replica loads,
     the VBP capacitor and every cell reach VBP through gates or wires.  Both
     probes are zero at DC, so the operating point is the closed loop's."""
+    try:
+        statements = units.logical_lines(text)
+    except units.UnitsError as error:
+        raise BenchError(str(error)) from None
     out, moved, inside, found, probe_net = [], [], False, False, None
-    for line in units.logical_lines(text):
+    for line in statements:
         tokens = line.split()
         head = tokens[0].lower() if tokens else ""
 
@@ -168,21 +172,6 @@ def run(netlist_text, models, folder, bench=DECK):
 # Command line
 # ----------------------------------------------------------------------------
 
-def setting(environment):
-    """netlist, models and folder when signoff runs the bench as a command"""
-    netlist, header = environment.get("SIGNOFF_NETLIST"), environment.get("SIGNOFF_HEADER")
-    if not netlist and not header:
-        return None
-    if not netlist or not header:
-        raise BenchError("SIGNOFF_NETLIST and SIGNOFF_HEADER must be set together")
-    if not environment.get("SIGNOFF_DIR"):
-        raise BenchError("SIGNOFF_DIR is not set")
-    for path in (netlist, header):
-        if not os.path.isfile(path):
-            raise BenchError(f"no file {path}")
-    return netlist, f'.include "{os.path.abspath(header)}"\n', environment["SIGNOFF_DIR"]
-
-
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
     parser = argparse.ArgumentParser(prog="python -m yomdel.bench.bias",
@@ -193,11 +182,11 @@ def main(argv=None, environment=None):
     arguments = parser.parse_args(argv)
 
     try:
-        bench = setting(environment)
+        bench = spice.signoff_bench(environment)
         if bench:
             if arguments.netlist:
                 raise BenchError("signoff sets the netlist; give no --netlist")
-            netlist, models, folder = bench
+            netlist, models, folder = bench.netlist, bench.header, bench.folder
         else:
             netlist = arguments.netlist or os.path.join("build", "extracted", f"{CELL}.spice")
             models, folder = spice.header(CORNERS[arguments.corner]), os.path.join(arguments.out, arguments.corner)

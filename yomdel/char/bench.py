@@ -10,10 +10,15 @@ from dataclasses import dataclass
 from yomdel import fixture, spice
 from yomdel.char import cells as setup
 from yomdel.char.cells import CharError
+from yomdel.char.liberty import LibertyError
+from yomdel.char.measure import MeasureError
 
 # The bench's grid points, as (slew index, load index): the light and fast
 # corner of the grid, its middle, and the heavy and slow corner
 POINTS          = ((0, 0), (2, 2), (4, 4))
+
+# What a run of the characteriser or of one of its benches may fail with
+ERRORS          = (CharError, LibertyError, MeasureError, fixture.FixtureError, spice.SpiceError, OSError)
 
 
 @dataclass
@@ -45,26 +50,17 @@ def given(environment, arguments, bench_name, cell):
 
 def setting(environment, corner_name=None, netlist=None, folder=None, library=None, bench="bench", default_netlist=None):
     """netlist, models, corner and folder from signoff's variables, or from the command line"""
-    netlist_env, header_env = environment.get("SIGNOFF_NETLIST"), environment.get("SIGNOFF_HEADER")
-    if netlist_env or header_env:
-        if not netlist_env or not header_env:
-            raise CharError("SIGNOFF_NETLIST and SIGNOFF_HEADER must be set together")
+    try:
+        signoff = spice.signoff_bench(environment, ("SIGNOFF_CORNER", "SIGNOFF_VDD"))
+    except spice.SpiceError as error:
+        raise CharError(str(error)) from None
+    if signoff:
         if corner_name or netlist or folder:
             raise CharError("signoff sets the netlist, corner and folder; give only the cell")
-        for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR"):
-            if not environment.get(name):
-                raise CharError(f"{name} is not set")
-        if not os.path.isfile(header_env):
-            raise CharError(f"no header {header_env}")
-        corner = setup.corner(environment["SIGNOFF_CORNER"])
-        try:
-            vdd = float(environment["SIGNOFF_VDD"])
-        except ValueError:
-            raise CharError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}") from None
-        if abs(vdd - corner.vdd) > 1e-9:
-            raise CharError(f"SIGNOFF_VDD is {vdd:g} V, the corner {corner.name} has {corner.vdd:g} V")
-        header = f'.include "{os.path.abspath(header_env)}"\n'
-        return Setting(netlist_env, header, corner, environment["SIGNOFF_DIR"],
+        corner = setup.corner(signoff.corner)
+        if abs(signoff.vdd - corner.vdd) > 1e-9:
+            raise CharError(f"SIGNOFF_VDD is {signoff.vdd:g} V, the corner {corner.name} has {corner.vdd:g} V")
+        return Setting(signoff.netlist, signoff.header, corner, signoff.folder,
                        library or setup.library_path(corner.name))
 
     corner = setup.corner(corner_name or "tt")

@@ -5,12 +5,11 @@
 import os
 import sys
 
-from yomdel import fixture, spice
+from yomdel import spice
 from yomdel.char import bench, decks, liberty
 from yomdel.char import cells as setup
 from yomdel.char.cells import CharError
 from yomdel.char.liberty import LibertyError
-from yomdel.char.measure import MeasureError
 from yomdel.char.run import read_point
 
 
@@ -73,7 +72,7 @@ def main(argv=None, environment=None):
             found[pin] = errors(liberty_delays(library, cell, pin, bench.POINTS), crossings)
         worst = max(abs(value) for value in found[cell.output_pair[0]].values())
         figure = bench.printed_max(worst)
-    except (CharError, LibertyError, MeasureError, fixture.FixtureError, spice.SpiceError, OSError) as error:
+    except bench.ERRORS as error:
         print(f"yomdel.char.cross: {error}", file=sys.stderr)
         return 1
 

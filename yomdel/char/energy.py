@@ -5,12 +5,11 @@
 import os
 import sys
 
-from yomdel import fixture, spice
+from yomdel import spice
 from yomdel.char import bench, decks, liberty
 from yomdel.char import cells as setup
 from yomdel.char.cells import CharError
 from yomdel.char.liberty import LibertyError
-from yomdel.char.measure import MeasureError
 from yomdel.char.run import read_point
 
 # Reference slew, with the lightest load on one output and the heaviest on
@@ -85,7 +84,7 @@ def main(argv=None, environment=None):
         measured = simulate(cell, given)
         table = predicted(library, cell)
         figure = bench.printed_max(ratio(table, measured))
-    except (CharError, LibertyError, MeasureError, fixture.FixtureError, spice.SpiceError, OSError) as error:
+    except bench.ERRORS as error:
         print(f"yomdel.char.energy: {error}", file=sys.stderr)
         return 1
 

@@ -184,24 +184,23 @@ def threshold_delay(waves, name, low, high, share, rising, input_time):
 # Picks
 # ----------------------------------------------------------------------------
 
-def median(values, what):
+def finite(values, what):
+    """the figures as a list, none missing and each finite"""
     values = list(values)
     if not values:
         raise MeasureError(f"no {what}")
     for value in values:
         if not math.isfinite(value):
             raise MeasureError(f"a {what} is {value}")
-    ordered = sorted(values)
+    return values
+
+
+def median(values, what):
+    ordered = sorted(finite(values, what))
     middle = len(ordered) // 2
     return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
 
 
 def worst(values, what):
     """the largest of a set of figures, each of which must be finite"""
-    values = list(values)
-    if not values:
-        raise MeasureError(f"no {what}")
-    for value in values:
-        if not math.isfinite(value):
-            raise MeasureError(f"a {what} is {value}")
-    return max(values)
+    return max(finite(values, what))

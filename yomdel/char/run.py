@@ -12,9 +12,8 @@ import time
 
 from yomdel import fixture, spice
 from yomdel.char import cells as setup
-from yomdel.char import bias, decks, liberty, measure
+from yomdel.char import bench, bias, decks, liberty, measure
 from yomdel.char.cells import CharError
-from yomdel.char.measure import MeasureError
 
 TOGGLE_CYCLES   = 6
 TOGGLE_SLEW     = 0.2e-9
@@ -321,7 +320,7 @@ def main(argv=None):
             liberty.compare(path, results)
             with open(os.path.join(arguments.folder, corner.name, "results.json"), "w") as handle:
                 json.dump(results, handle, indent=1)
-        except (CharError, MeasureError, liberty.LibertyError, fixture.FixtureError, spice.SpiceError, OSError) as error:
+        except bench.ERRORS as error:
             print(f"yomdel.char: {corner.name}: {error}", file=sys.stderr)
             return 1
         seconds = children_seconds() - started

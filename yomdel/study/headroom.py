@@ -8,11 +8,10 @@ import dataclasses
 import itertools
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass, field
 
-from yomdel import fixture, sizing, spice
+from yomdel import fixture, sizing, spice, units
 from yomdel.spice import SS_HOT, TT
 
 NMOS            = "sg13_lv_nmos"
@@ -38,15 +37,12 @@ class HeadroomError(RuntimeError):
 # Netlist
 # ----------------------------------------------------------------------------
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
-
-
 def number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
+    """a SPICE value in SI units (yomdel.units), ValueError otherwise"""
+    found = units.number(text)
+    if found is None:
         raise ValueError(text)
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+    return found
 
 
 @dataclass(frozen=True)
@@ -81,18 +77,10 @@ class Netlist:
 
 
 def statements(text):
-    lines = []
-    for count, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise HeadroomError(f"line {count} continues nothing")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((count, line))
-    return lines
+    try:
+        return units.numbered_lines(text)
+    except units.UnitsError as error:
+        raise HeadroomError(str(error)) from None
 
 
 def instance(tokens, where):
@@ -733,27 +721,6 @@ def corner(process, temp):
     return dataclasses.replace(chosen, name=f"{process}_{temp:g}", temp=temp)
 
 
-def setting(environment):
-    """netlist, models, supply, folder and title when signoff runs the study as a command bench"""
-    netlist, header = environment.get("SIGNOFF_NETLIST"), environment.get("SIGNOFF_HEADER")
-    if not netlist and not header:
-        return None
-    if not netlist or not header:
-        raise HeadroomError("SIGNOFF_NETLIST and SIGNOFF_HEADER must be set together")
-    for name in ("SIGNOFF_VDD", "SIGNOFF_DIR"):
-        if not environment.get(name):
-            raise HeadroomError(f"{name} is not set")
-    if not os.path.isfile(header):
-        raise HeadroomError(f"no header {header}")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError:
-        raise HeadroomError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}") from None
-    where = " ".join(f"{key.lower()} {environment[f'SIGNOFF_{key}']}" for key in ("CORNER", "TEMP", "SEED")
-                     if environment.get(f"SIGNOFF_{key}"))
-    return netlist, f'.include "{os.path.abspath(header)}"\n', vdd, environment["SIGNOFF_DIR"], where
-
-
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
     parser = argparse.ArgumentParser(prog="python -m yomdel.study.headroom",
@@ -769,11 +736,11 @@ def main(argv=None, environment=None):
     arguments = parser.parse_args(argv)
 
     try:
-        bench = setting(environment)
+        bench = spice.signoff_bench(environment, ("SIGNOFF_VDD",))
         if bench:
             if arguments.netlist or arguments.corner or arguments.temp is not None or arguments.out:
                 raise HeadroomError("signoff sets the netlist, corner and folder; give only the cell")
-            netlist, models, vdd, folder, where = bench
+            netlist, models, vdd, folder, where = bench.netlist, bench.header, bench.vdd, bench.folder, bench.where
         else:
             chosen = corner(arguments.corner or "tt", arguments.temp)
             netlist = arguments.netlist or os.path.join("build", "extracted", f"{arguments.cell}.spice")
