@@ -9,7 +9,7 @@ and the tables below take every finding from the review of the plan (yomdel desi
 with its fix and the test or run that covers it. The changed plan, the changes that the design
 work made to it, the redesigned bias and the linear load each went to one more reviewer who saw
 only the requirements and the plan (sections 4 to 7). The resizing of the bias driver and servo
-after its first extraction (E4) was found and fixed in sign-off, and F1 and F2 were found by
+after its first extraction (E4) was found and fixed in sign-off, and F1 to F3 were found by
 running the landed project; none of these went to a reviewer. Only
 mcml_buf and mcml_bias are drawn so far, so most covering tests have not run yet and stand in
 the pending list of the sign-off configuration.
@@ -489,8 +489,8 @@ After the load study, the characteriser and the routed block had landed, the loa
 changed to an rppd resistor that carries about four fifths of the current beside a PMOS trim at
 VBP, one resistor per side. One more fresh reviewer read the requirements and the changed plan
 and hunted faults in the load and in mcml_latch, mcml_celem and mcml_detff, on plain kit devices
-with an ideal servo. Table 7 lists its findings and two more that came from running the landed
-project on a fresh clone.
+with an ideal servo. Table 7 lists its findings, two more that came from running the landed
+project on a fresh clone (F1 and F2), and one found by simulating a Verilog model (F3).
 
 .. list-table:: Table 7. Review of the linear load and of the next three cells
    :header-rows: 1
@@ -570,6 +570,12 @@ project on a fresh clone.
        figures rather than the thresholds being moved point by point (section 2.1).
      - The load study's crossing columns over the characterisation grid, and ``buf_crossing``
        in ``signoff run``. Still a listed miss in the pending list.
+   * - F3
+     - In Icarus, Y_N of the mcml_buf model fell 211 ps after A against the Liberty's 161 ps,
+       following the delayed Y.
+     - minor
+     - The Verilog writer takes the N output from the inputs.
+     - test_model_delay.py, with a planted model taking Y_N from Y.
 
 
 8 Findings not taken

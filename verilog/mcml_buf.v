@@ -9,7 +9,7 @@ module mcml_buf (A, A_N, Y, Y_N, VBN, VBP, VDD, VSS);
   inout  VDD, VSS;
 
   assign Y = A;
-  assign Y_N = ~Y;
+  assign Y_N = ~A;
 
   specify
     (A => Y) = (0.211, 0.171);

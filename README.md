@@ -35,6 +35,7 @@ Other calls are given in the table below.
 | `make block`                                     | the routed block in build/block, with its wall time and core-seconds |
 | `.venv/bin/python -m yomdel.char.cross mcml_buf --corner tt` | crossing bench outside signoff: Liberty delay against the differential crossing |
 | `.venv/bin/python -m yomdel.char.energy mcml_buf --corner tt` | energy bench outside signoff: Liberty energy against the supply at unequal loads |
+| `.venv/bin/python -m yomdel.char.model_delay mcml_buf` | the Verilog model simulated in Icarus against the typical Liberty, failing past 1 ps |
 | `make study-load`                                | the load study: every candidate drawn, extracted and simulated, table in doc/studies/load_table.rst (about 20 minutes on 8 cores) |
 | `make study-chain`                               | the routed block's buffer chain, OpenSTA on the typical Liberty against ngspice of the extracted cells, figures in build/study/chain |
 | `make study-bias`                                | the bias study on the schematic: operating point, loop, settling, start-up and mismatch at every corner of the datasheet, tables in doc/cells/mcml_bias_table.rst (about 5 minutes on 3 cores) |
@@ -85,6 +86,7 @@ The tools below must be on PATH. PDK_ROOT must name the folder that holds ihp-sg
 | Magic     | LEF abstracts                              |
 | Netgen    | LVS, through signoff                       |
 | ngspice   | benches and characterisation               |
+| Icarus Verilog | the delays of the Verilog models (`iverilog`, `vvp`) |
 | Python 3.12 | the venv (`PYTHON3_12`, else `python3.12` on PATH, else a 3.12 of pyenv) |
 | OpenROAD, Yosys | the routed block, from OpenROAD-flow-scripts in `FLOW_HOME` |
 
