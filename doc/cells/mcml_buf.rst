@@ -60,8 +60,10 @@ architecture).
 
 ``make char CORNERS="tt ss"`` runs ngspice on the extracted cell inside the same fixture as the
 cell's sign-off entry, and writes build/lib/yomdel_tt.lib and build/lib/yomdel_ss.lib (tt is
-1.20 V, 25 C, res typ; ss is 1.08 V, 125 C, res bcs, cap wcs). The files under lib/ are copies
-that sign-off compares with the rebuilt ones.
+1.20 V, 25 C, res typ; ss is 1.08 V, 125 C, res bcs, cap wcs). The ss corner takes res bcs
+because it gives the least swing. With res wcs the swing is larger and the cell slower, so
+yomdel_ss.lib does not bound the delay. The files under lib/ are copies that sign-off compares
+with the rebuilt ones.
 
 The fixture is the extracted mcml_bias on its own copy of VDD, with its ground 0.7 mV below VSS
 and 10 uA into IREF. ``python -m yomdel.fixture`` joins the parallel fingers that Magic extracts

@@ -30,7 +30,7 @@ Other calls are given in the table below.
 | `make check-template`                            | template check of the rebuilt GDS and LEF           |
 | `make views`                                     | copies rebuilt LEF, Liberty and Verilog over the committed ones |
 | `make extract`                                   | `signoff extract` of every cell into build/extracted |
-| `make char CORNERS="tt ss"`                      | Liberty per corner in build/lib and Verilog in build/verilog from own ngspice runs, with runs and core-seconds |
+| `make char CORNERS="tt ss"`                      | Liberty per corner in build/lib (ss at res bcs, the least swing, which does not bound the delay) and Verilog in build/verilog from own ngspice runs, with runs and core-seconds |
 | `make datasheet`                                 | datasheet table under doc/cells, layout and waveform pictures under build/doc |
 | `make block`                                     | the routed block in build/block, with its wall time and core-seconds |
 | `.venv/bin/python -m yomdel.char.cross mcml_buf --corner tt` | crossing bench outside signoff: Liberty delay against the differential crossing |
