@@ -103,7 +103,7 @@ def test_wrong_sense_is_refused(tmp_path):
 
 def test_an_output_that_never_moves_is_refused(tmp_path):
     path = planted(tmp_path, "assign Y_N = ~A;", "assign Y_N = 1'b0;")
-    with pytest.raises(CharError, match="Y_N never had a rise edge"):
+    with pytest.raises(CharError, match="Y_N had 0 rise edges, not 2"):
         figure(path, tmp_path / "run")
 
 
@@ -177,6 +177,23 @@ def test_missing_icarus_fails(tmp_path, monkeypatch):
 def test_garbled_testbench_output_fails(printed, message):
     with pytest.raises(CharError, match=message):
         model_delay.edges(CELL, printed)
+
+
+def test_output_going_unknown_fails():
+    with pytest.raises(CharError, match="Y went to x at 5.2110"):
+        model_delay.edges(CELL, "A 0 0.0000\nY 0 0.1710\nA 1 5.0000\nY x 5.2110\nend x 25.0000\n")
+
+
+def test_output_edge_before_the_first_input_edge_fails():
+    found = model_delay.edges(CELL, "A 0 0.0000\nY 0 0.1710\nY 1 2.0000\nA 1 5.0000\nend x 25.0000\n")
+    with pytest.raises(CharError, match="before any edge of A"):
+        model_delay.delays(CELL, found)
+
+
+def test_an_arc_missing_an_edge_fails(tmp_path):
+    path = planted(tmp_path, "assign Y = A;", "reg hold = 0;\n  always @(posedge A) hold <= ~hold;\n  assign Y = A & hold;")
+    with pytest.raises(CharError, match="had 1 rise edges, not 2"):
+        figure(path, tmp_path / "run")
 
 
 def test_no_arc_compared_fails():

@@ -95,8 +95,11 @@ def edges(cell, printed):
             continue
         if pin not in pins or ended:
             raise CharError(f"unexpected line from the testbench: {line!r}")
-        if level.get(pin) in ("0", "1") and value in ("0", "1") and value != level[pin]:
-            found.append((pin, "rise" if value == "1" else "fall", time))
+        if level.get(pin) in ("0", "1"):
+            if value not in ("0", "1"):
+                raise CharError(f"{pin} went to {value} at {time:.4f} ns")
+            if value != level[pin]:
+                found.append((pin, "rise" if value == "1" else "fall", time))
         level[pin] = value
     if not ended:
         raise CharError("the testbench did not reach its end")
@@ -111,7 +114,9 @@ def delays(cell, found):
     for pin, edge, time in found:
         if pin == p_in:
             last = (edge, time)
-        elif last is not None:
+        elif last is None:
+            raise CharError(f"{pin} had a {edge} edge at {time:.4f} ns before any edge of {p_in}")
+        else:
             measured[(pin, edge)].append((last[0], time - last[1]))
     return measured
 
@@ -148,6 +153,9 @@ def measure(cell, model, library_path, folder):
     library = liberty.read(library_path)
     expected = verilog.delays(library, cell)
     measured = delays(cell, edges(cell, simulate(cell, model, folder)))
+    for (pin, edge), found in measured.items():
+        if len(found) != EDGES // 2:
+            raise CharError(f"{pin} had {len(found)} {edge} edges, not {EDGES // 2}")
     return measured, expected
 
 
