@@ -23,11 +23,11 @@ def figure(model, folder):
     return float(bench.printed_max(model_delay.worst_error(CELL, measured, expected)[0]))
 
 
-def planted(tmp_path, old, new):
+def planted(tmp_path, old, new, folder="planted"):
     """a copy of the committed model with one line changed"""
     text = MODEL.read_text()
     assert text.count(old) == 1
-    path = tmp_path / "planted" / "mcml_buf.v"
+    path = tmp_path / folder / "mcml_buf.v"
     path.parent.mkdir()
     path.write_text(text.replace(old, new))
     return path
@@ -38,8 +38,7 @@ def specify_line(pin):
 
 
 def reference(pin, edge):
-    found = verilog.delays(liberty.read(str(LIBRARY)), CELL)
-    return found[pin][0 if edge == "rise" else 1]
+    return model_delay.entry(verilog.delays(liberty.read(str(LIBRARY)), CELL), pin, edge)
 
 
 # ----------------------------------------------------------------------------
@@ -90,9 +89,8 @@ def test_one_picosecond_off_either_way(tmp_path, pin, edge):
 
     # Just inside: one step the other way
     values[position - 1] = f"{given - step:.3f}"
-    (tmp_path / "planted" / "mcml_buf.v").write_text(
-        MODEL.read_text().replace(line.group(0), f"(A => {pin}) = ({values[0]}, {values[1]});"))
-    assert figure(tmp_path / "planted" / "mcml_buf.v", tmp_path / "inside") <= model_delay.LIMIT_PS
+    path = planted(tmp_path, line.group(0), f"(A => {pin}) = ({values[0]}, {values[1]});", "inside_model")
+    assert figure(path, tmp_path / "inside") <= model_delay.LIMIT_PS
 
 
 def test_wrong_sense_is_refused(tmp_path):

@@ -129,6 +129,11 @@ def senses(cell):
     return {(out_p, "rise"): "rise", (out_p, "fall"): "fall", (out_n, "rise"): "fall", (out_n, "fall"): "rise"}
 
 
+def entry(expected, pin, edge):
+    """the Liberty delay of one output edge, from {pin: (rise, fall)}"""
+    return expected[pin][0 if edge == "rise" else 1]
+
+
 def worst_error(cell, measured, expected):
     """largest distance in ps between a simulated delay and its Liberty entry, with the arc it lies on"""
     follows = senses(cell)
@@ -136,7 +141,7 @@ def worst_error(cell, measured, expected):
     for (pin, edge), found in measured.items():
         if not found:
             raise CharError(f"{pin} never had a {edge} edge")
-        reference = expected[pin][0 if edge == "rise" else 1]
+        reference = entry(expected, pin, edge)
         for input_edge, delay in found:
             if input_edge != follows[(pin, edge)]:
                 raise CharError(f"{pin} {edge} followed a {input_edge} of {cell.input_pair[0]}, "
@@ -179,7 +184,7 @@ def main(argv=None):
         return 1
 
     for (arc_pin, arc_edge), found in sorted(measured.items()):
-        given = expected[arc_pin][0 if arc_edge == "rise" else 1]
+        given = entry(expected, arc_pin, arc_edge)
         simulated = ", ".join(f"{value * 1e3:.1f}" for _, value in found)
         print(f"{PROGRAM}: {arc_pin} {arc_edge}: model {simulated} ps, Liberty {given * 1e3:.2f} ps", file=sys.stderr)
     print(f"{PROGRAM}: worst {pin} {edge}, {delay * 1e3:.1f} ps against {reference * 1e3:.2f} ps", file=sys.stderr)
